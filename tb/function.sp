@@ -19,7 +19,7 @@ xfuses FSOURCE 0
 * stimulus
 vclock SRC_CLK 0 pulse(0 {vdd} 20n 1n 1n 24n 50n)
 vclock_enable SRC_CLK_EN 0 {vdd}
-vreset SRC_RST_N 0 pwl(0 0 300n 0 302n {vdd})
+vreset SRC_RST_N 0 pwl(0 0 500n 0 502n {vdd})
 vread SRC_RD 0 pwl(0 0 10.2u 0 10.202u {vdd} 10.3u {vdd} 10.302u 0)
 vprogram SRC_PGM 0 pwl(0 0 1.1u 0 1.102u {vdd} 4.9u {vdd} 4.902u 0 5.9u 0 5.902u {vdd} 9.7u {vdd} 9.702u 0)
 vaddr0 SRC_ADDR0 0 pwl(0 0 1.0u 0 1.002u {vdd} 5.8u {vdd} 5.802u 0)
@@ -44,7 +44,7 @@ end
 tran 2n 11.8u 0 5n
 
 * check the word after the reload
-let half = v(VDD)[0] / 2
+let half = vecmax(v(VDD)) / 2
 compose expected values 1 1 0 1 0 0 1 1 1 0 1 0 0 1 0 1
 let errors = 0
 let word = 0

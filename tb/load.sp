@@ -23,7 +23,7 @@ xfuses FSOURCE 0
 * stimulus: reset release, then the clock stops for the standby window
 vclock SRC_CLK 0 pulse(0 {vdd} 20n 1n 1n 24n 50n)
 vclock_enable SRC_CLK_EN 0 pwl(0 {vdd} 1.6u {vdd} 1.602u 0)
-vreset SRC_RST_N 0 pwl(0 0 300n 0 302n {vdd})
+vreset SRC_RST_N 0 pwl(0 0 500n 0 502n {vdd})
 vread SRC_RD 0 0
 vprogram SRC_PGM 0 0
 vaddr0 SRC_ADDR0 0 0
@@ -47,7 +47,7 @@ end
 tran 2n 3u 0 5n
 
 * read back
-let half = v(VDD)[0] / 2
+let half = vecmax(v(VDD)) / 2
 compose expected values 1 1 0 0 0 0 1 1 1 0 1 0 0 1 0 1
 let bit_errors = 0
 let word = 0

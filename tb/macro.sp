@@ -1,11 +1,13 @@
 * Numelt macro harness
 
 * supplies and package
-vvdd VDD 0 {vdd}
-vvddh VDDH_PKG 0 {vddh}
+* The supplies ramp up in 200 ns, because the operating point of the whole
+* macro at full supply does not converge.
+vvdd VDD 0 pwl(0 0 200n {vdd})
+vvddh VDDH_PKG 0 pwl(0 0 200n {vddh})
 rpackage VDDH_PKG VDDH_BOND 1
 lpackage VDDH_BOND VDDH 3n
-vdriver VDRV 0 {vdd}
+vdriver VDRV 0 pwl(0 0 200n {vdd})
 
 * pin drivers
 * The clock source runs freely and SRC_CLK_EN gates it, so a bench can stop CLK.

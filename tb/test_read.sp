@@ -21,7 +21,7 @@ xfuses FSOURCE 0
 * stimulus: reset release, RD with TR 01, then RD with TR 10
 vclock SRC_CLK 0 pulse(0 {vdd} 20n 1n 1n 24n 50n)
 vclock_enable SRC_CLK_EN 0 {vdd}
-vreset SRC_RST_N 0 pwl(0 0 300n 0 302n {vdd})
+vreset SRC_RST_N 0 pwl(0 0 500n 0 502n {vdd})
 vread SRC_RD 0 pwl(0 0 1.2u 0 1.202u {vdd} 1.3u {vdd} 1.302u 0 2.2u 0 2.202u {vdd} 2.3u {vdd} 2.302u 0)
 vprogram SRC_PGM 0 0
 vaddr0 SRC_ADDR0 0 0
@@ -38,7 +38,7 @@ save v(VDD) v(RST_N) v(VALID) v(BUSY) v(xcore.LOAD) v(FSOURCE)
 save v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(DOUT4) v(DOUT5) v(DOUT6) v(DOUT7)
 save v(DOUT8) v(DOUT9) v(DOUT10) v(DOUT11) v(DOUT12) v(DOUT13) v(DOUT14) v(DOUT15)
 tran 2n 3.1u 0 5n
-let half = v(VDD)[0] / 2
+let half = vecmax(v(VDD)) / 2
 
 * normal read first: every blown link reads as blown
 let normal_errors = 0

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+specification, the kit's model cards, process specification and Liberty
+leakage, with hand calculation and no simulation. A second reading of the plan
+added cases S1 to S3. Each row below gives the failing case, what was changed,
+and the bench figure or run that shows the fix. The last column says whether
+that bench exists in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 20 5
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R1
+     - A read at ff, 85 C draws current in both halves of all 16 bits, 32 currents of up to 80 uA. A 15 ohm pull-down and 5 ohm of rail then lift FSOURCE to 40 to 50 mV against 20 mV.
+     - serious
+     - The read current comes from a kit-resistor-referenced mirror capped near 50 uA, and the pull-down with the rail stays under 6 ohm, so 1.6 mA gives about 10 mV.
+     - ``function.fsource_read_mv`` at the far slice while LOAD is high, every corner (row safety_fsource).
+     - yes
+   * - R2
+     - A load at ss, -40 C with 10 uA a half gives only 20 mV for a 2 kohm link, and at sf, -40 C fast PMOS loads saturate slow clamps, so the PMOS-input latch decides on its offset.
+     - serious
+     - Referenced load current of 30 uA at least at ss and 50 uA at most at ff, clamps of W/L 10 or more kept in triode, test read at a third of the current.
+     - load bench at ss and sf, bit-line differential at the strobe, and the 10-sample mismatch run (rows load, load_mismatch).
+     - yes
+   * - R3
+     - Standby at ff, 85 C is 0.7 to 1.5 uA against 400 nA, because lv leakage there is about 45 times that at tt, 27 C.
+     - serious
+     - The logic, the StrongARM stages and the loads sit on VDD_SW behind an hv PMOS header that opens after VALID. DOUT and VALID stay in small latches on VDD, and RST_N, RD or PGM wakes the logic.
+     - load bench standby window at tt and ff, per supply (rows standby_typical, standby_hot).
+     - yes
+   * - R4
+     - At fs, 85 C, 3.0 V the pull-up gate must first fall through its threshold under the same current limit, which pushes 15 mA to 0.54 to 0.63 us after the strobe.
+     - serious
+     - Each gate drive first steps its gate to the edge of conduction, and only the Miller plateau is slope-limited.
+     - ``program.t_15ma_us`` and the FSOURCE slope at every corner (row program_rise).
+     - yes
+   * - R5
+     - Unselected links pass C dV/dt. At 15 V/us and 75 to 85 fF a node passes 1.0 to 1.3 uA, and an instantaneous opening of the selected link moves FSOURCE by about 1 V in 0.1 ns.
+     - serious
+     - Isolation switches open during a program, at most 70 fF a fuse node, 6 to 12 V/us on both edges, and a link model that opens over 200 ns.
+     - ``function.unselected_max_ua`` over both ramps and the opening, every corner (row safety_unselected). The sweep of the opening time from 20 ns to 1 us is not built yet.
+     - partly
+   * - R6
+     - With VDDH at 3.6 V and VDD ramping, lv flip-flops come up at random, and if FS_EN and one SEL come up high a link opens after 2 us.
+     - serious
+     - A VDD-good detector on VDDH drives SAFE_H, which forces every level shifter to its safe output. RST_N clears FS_EN at once, and PGM is accepted only with VALID high.
+     - powerup bench at every corner with the logic preset to program (rows powerup_link, powerup_opened, powerup_fsource).
+     - no
+   * - R7
+     - A reset in a pulse, or RD just after PGM falls, strobes the sense amplifiers while FSOURCE is still 0.9 to 2.6 V, so all bits resolve on offset with VALID high.
+     - serious
+     - FS_LOW gates LOAD and SAE and the release of SEL and BUSY. RST_N drops FS_EN at once and SEL only after FS_LOW. RD and PGM are ignored while BUSY.
+     - modes bench at fs and sf (row modes), and the same sequences in the Icarus testbench of the logic.
+     - partly
+   * - R8
+     - VDDH at 3.6 V on a program NMOS of L 0.45 um exceeds the kit's 3.3 V rating for hv gates.
+     - minor
+     - Gates that see VDDH use L of 0.6 um (NMOS) or 0.5 um (PMOS). The datasheet states the 0.3 V stress at the top of the range.
+     - Schematic review of every hv device whose gate sees VDDH.
+     - yes
+   * - R9
+     - The whole macro is about 2,500 PSP devices, so the benches need more CPU time than first estimated.
+     - minor
+     - Planted circuit faults aim at the short program and model benches, and CI prints each bench's run time.
+     - CI log.
+     - yes
+   * - S1
+     - A wake by RD or PGM after a long sleep restores VDD_SW with nothing to reset the logic, whose flip-flops come up in arbitrary states and can raise SEL and FS_EN, strobe DOUT or cancel the request.
+     - serious
+     - power_gate holds the logic in reset (PRST_N) until VDD_SW is sensed up, and holds ARM low for a while after, which keeps every level shifter safe and gates SAE, SLEEP and the acknowledges.
+     - power_gate block testbench with an RD wake from a discharged VDD_SW. A whole-macro wake with preset bad flip-flop states is not built yet.
+     - partly
+   * - S2
+     - PGM held past the 20 us cap sets the wake latch again once the logic sleeps, and the logic, having lost its memory of the edge, starts another program, possibly at a new address. RD held high reloads endlessly in the same way.
+     - serious
+     - Edge capture and the pending request of RD and PGM live in the VDD domain in power_gate, cleared by the logic's acknowledge and re-armed only once the pin is seen low.
+     - Icarus testbench of the logic with PGM held past the cap. A transistor run with both pins held high is not built yet.
+     - partly
+   * - S3
+     - The Miller capacitor limits the rate of FSOURCE minus the gate voltage. A repeat pulse on a link that opened only partly keeps the gate near threshold, so FSOURCE moves about twice as fast as with an intact link and an unselected node passes 1.8 uA.
+     - serious
+     - The slope limit is set for the open-link case, with a pull-up large enough that the intact case needs little overdrive.
+     - the function bench ends with a repeat pulse on a blown link, inside ``function.unselected_max_ua`` at every corner.
+     - yes

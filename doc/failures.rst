@@ -1,0 +1,64 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was simulated, with its cause
+and the change that fixed it. The bench and corner name the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Block and run
+     - Failure and cause
+     - Fix
+   * - fsource, block testbench, tt
+     - The VDD-good detector drew 0.1 uA. The bodies of its stacked hv PMOS diodes were tied to their drains, which forward-biased the well junctions.
+     - Each diode's body goes to its own source.
+   * - fsource, block testbench, tt
+     - The detector output latched "VDD bad" with VDD at 1.08 V. Its NMOS source sat on the lifted sense-source node, so its own current held that node up.
+     - The source goes to ground through a long device.
+   * - fsource, block testbench, tt
+     - FSOURCE rose at only 1.9 V/us. A plain resistor sank the pull-up gate, its current fell as the gate fell, and with a resistive sink there is no Miller plateau.
+     - A constant-current mirror sinks the gate, and the pull-up was widened to 500 um so that it needs less overdrive.
+   * - fsource, block testbench, tt
+     - The pull-down gate floated and the Miller capacitor pulled it to -0.6 V, because its off device was switched by the enable rather than by the fall signal.
+     - The off device is switched by the fall signal.
+   * - fsource, block testbench, tt
+     - An unselected link passed 8.6 uA when the pull-up gate was snapped to VDDH as soon as it was sensed off, with FSOURCE still at 0.13 V.
+     - The keeper was removed, so the gate finishes its ramp under the current limit.
+   * - fsource, block testbench, tt
+     - Fast edges of the hv logic rang the 3 nH package by 10 mV within a nanosecond, which put 4 to 5 uA into an unselected link.
+     - The hv logic runs from a quiet rail (5 kohm and 2 pF), with a 10 pF MIM decoupling capacitor on VDDH and slower driver edges.
+   * - fsource, block testbench, tt
+     - With the selected link open, a fast pull-down turn-off kicked FSOURCE negative through the Miller capacitor and gave 2.6 uA in an unselected link.
+     - The pull-down gate falls fast only to its threshold and slowly below it.
+   * - level_shifter, block testbench, tt
+     - The internal node charged slowly and leaked about 0.4 nA, falling only as 1/t, because the series device that opens the input path under SAFE_H sat on the drain side.
+     - The series device was moved to the source side, and the shifter now leaks 0.4 pA at tt.
+   * - link model, fsource block testbench
+     - The operating point failed or settled with intact links shown as open. The model's two integrators had a second DC solution with the link open.
+     - Both integrators carry no current at time 0, so the intact state is the only DC solution.
+   * - bit_slice, block testbench, sf
+     - Load leakage charged the idle, floating bit lines and their capacitors to 0.68 V, and when LOAD rose they dumped a 120 uA spike into the intact link.
+     - NMOS pull-downs hold the bit lines at ground while LOAD is low.
+   * - sense_ff, block testbench, ff
+     - The sense pair kicked the bit lines by about 0.37 V at the strobe and sent 345 uA spikes into the links.
+     - A 300 fF MIM capacitor on each bit line, a 1 um tail and a 4 um2 input pair.
+   * - bit_slice, block testbench, sf
+     - A 10 um clamp with a 4 um isolation switch gave about 115 fF on the fuse node near 0.5 V, so an unselected link passed 1.38 uA at 12 V/us.
+     - A 4.5 um clamp and 1 um switches bring the worst point to about 78 fF.
+   * - bit_slice, block testbench, fs
+     - An 80 um program NMOS gave 36.6 ohm at fs, 85 C, over the 35 ohm budget.
+     - Widened to 90 um in 18 fingers, 31.7 ohm.
+   * - load_ref, block testbench, all corners
+     - A reference of VDD minus a gate-source voltage over rppd spread the read current 1.76 to 2.1 times over the corners, against 30 to 50 uA.
+     - The difference of the hv and lv NMOS thresholds is placed across the rppd, which spreads 1.5 times.
+   * - sense_ff, offset testbench, tt
+     - Doubling the latch devices raised the offset sigma from about 3.3 to 6.9 mV, because with inputs near ground the PMOS pair gives little gain before the latch.
+     - The 2 um latch was kept.
+   * - sense_ff, offset testbench, tt
+     - With ngspice's default reltol of 1e-3 the offset staircase gave non-monotone decisions that looked like 7 mV of offset.
+     - Offset runs use reltol 1e-6. The benches use 1e-4 and resolve differentials of 40 mV or more.
+   * - whole macro and program testbenches, tt
+     - Every run stopped with "timestep too small" at the node between the package resistor and inductor, at the first fast current step on VDDH. The trouble came from gear integration with the 3 nH package inductor, because runs with the inductor replaced by a resistor, or with trapezoidal integration, went through.
+     - The benches use trapezoidal integration (the ngspice default) with reltol 1e-4.
