@@ -6,7 +6,7 @@ specification, the kit's model cards, process specification and Liberty
 leakage, with hand calculation and no simulation. A second reading of the plan
 added cases S1 to S3. Each row below gives the failing case, what was changed,
 and the bench figure or run that shows the fix. The last column says whether
-that bench exists in this tree.
+that bench exists in this tree and runs ("deck only" means that the testbench is written but does not yet run through in ngspice).
 
 .. list-table::
    :header-rows: 1
@@ -23,19 +23,19 @@ that bench exists in this tree.
      - serious
      - The read current comes from a kit-resistor-referenced mirror capped near 50 uA, and the pull-down with the rail stays under 6 ohm, so 1.6 mA gives about 10 mV.
      - ``function.fsource_read_mv`` at the far slice while LOAD is high, every corner (row safety_fsource).
-     - yes
+     - deck only
    * - R2
      - A load at ss, -40 C with 10 uA a half gives only 20 mV for a 2 kohm link, and at sf, -40 C fast PMOS loads saturate slow clamps, so the PMOS-input latch decides on its offset.
      - serious
      - Referenced load current of 30 uA at least at ss and 50 uA at most at ff, clamps of W/L 10 or more kept in triode, test read at a third of the current.
-     - load bench at ss and sf, bit-line differential at the strobe, and the 10-sample mismatch run (rows load, load_mismatch).
-     - yes
+     - load bench at every corner and the 10-sample mismatch run (rows load, load_mismatch). The bit-slice block testbench prints the differential at the strobe at every corner.
+     - partly
    * - R3
      - Standby at ff, 85 C is 0.7 to 1.5 uA against 400 nA, because lv leakage there is about 45 times that at tt, 27 C.
      - serious
      - The logic, the StrongARM stages and the loads sit on VDD_SW behind an hv PMOS header that opens after VALID. DOUT and VALID stay in small latches on VDD, and RST_N, RD or PGM wakes the logic.
      - load bench standby window at tt and ff, per supply (rows standby_typical, standby_hot).
-     - yes
+     - deck only
    * - R4
      - At fs, 85 C, 3.0 V the pull-up gate must first fall through its threshold under the same current limit, which pushes 15 mA to 0.54 to 0.63 us after the strobe.
      - serious
@@ -46,7 +46,7 @@ that bench exists in this tree.
      - Unselected links pass C dV/dt. At 15 V/us and 75 to 85 fF a node passes 1.0 to 1.3 uA, and an instantaneous opening of the selected link moves FSOURCE by about 1 V in 0.1 ns.
      - serious
      - Isolation switches open during a program, at most 70 fF a fuse node, 6 to 12 V/us on both edges, and a link model that opens over 200 ns.
-     - ``function.unselected_max_ua`` over both ramps and the opening, every corner (row safety_unselected). The sweep of the opening time from 20 ns to 1 us is not built yet.
+     - ``function.unselected_max_ua`` over both ramps and the opening, every corner (row safety_unselected), and ``program.unselected_max_ua`` (row program_unselected). The sweep of the opening time from 20 ns to 1 us is not built yet.
      - partly
    * - R6
      - With VDDH at 3.6 V and VDD ramping, lv flip-flops come up at random, and if FS_EN and one SEL come up high a link opens after 2 us.
@@ -82,11 +82,11 @@ that bench exists in this tree.
      - PGM held past the 20 us cap sets the wake latch again once the logic sleeps, and the logic, having lost its memory of the edge, starts another program, possibly at a new address. RD held high reloads endlessly in the same way.
      - serious
      - Edge capture and the pending request of RD and PGM live in the VDD domain in power_gate, cleared by the logic's acknowledge and re-armed only once the pin is seen low.
-     - Icarus testbench of the logic with PGM held past the cap. A transistor run with both pins held high is not built yet.
+     - Icarus testbench of the logic with PGM held past the cap and RD held high. A transistor run with both pins held high is not built yet.
      - partly
    * - S3
      - The Miller capacitor limits the rate of FSOURCE minus the gate voltage. A repeat pulse on a link that opened only partly keeps the gate near threshold, so FSOURCE moves about twice as fast as with an intact link and an unselected node passes 1.8 uA.
      - serious
      - The slope limit is set for the open-link case, with a pull-up large enough that the intact case needs little overdrive.
-     - the function bench ends with a repeat pulse on a blown link, inside ``function.unselected_max_ua`` at every corner.
+     - the program bench pulses a blown link again after a normal program, inside ``program.unselected_max_ua`` at every corner (row program_unselected).
      - yes

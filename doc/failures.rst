@@ -62,3 +62,27 @@ and the change that fixed it. The bench and corner name the run that showed it.
    * - whole macro and program testbenches, tt
      - Every run stopped with "timestep too small" at the node between the package resistor and inductor, at the first fast current step on VDDH. The trouble came from gear integration with the 3 nH package inductor, because runs with the inductor replaced by a resistor, or with trapezoidal integration, went through.
      - The benches use trapezoidal integration (the ngspice default) with reltol 1e-4.
+   * - numelt_ctrl, Icarus testbench
+     - SAE decoded from the counter glitched on the carries from 13 to 14 and from 15 to 16.
+     - SAE has its own register.
+   * - numelt_ctrl, Icarus testbench
+     - An acknowledge could clear a request while SLEEP was still high, and power_gate would then cut VDD_SW with the request lost.
+     - Acknowledges are issued only after SLEEP has been low for a cycle.
+   * - numelt_ctrl, Icarus testbench
+     - The address loaded on the same edge as the select enable could glitch a SEL line.
+     - The address and data are latched a cycle before SEL rises.
+   * - power_gate, block testbench, ff
+     - lv kit cells in the always-on gates would have used about a third of the standby allowed at ff, 85 C.
+     - The always-on gates are hv transistors.
+   * - power_gate, block testbench, ss
+     - The first ARM delay (rhigh 60 um) was 89 ns at ss.
+     - 40 um of rhigh gives 65 ns.
+   * - numelt_ctrl, synthesis
+     - The first netlist came to 1966 transistors, most of the macro's simulation cost.
+     - A counter that only steps, clears or presets, with decodes on the bits that change in each phase, gives 1704.
+   * - power_gate block testbench, tt
+     - A maximum step of 5 ns, or gear with the default reltol, stopped with "timestep too small" once the logic switched.
+     - The block testbench uses 1 ns steps and reltol 1e-4.
+   * - whole macro testbenches (function, load, test_read), every corner tried
+     - The operating point at full supply does not converge, and with the supplies ramped the transient stops with "timestep too small" a few clock edges after reset release (tt at 0.16 us). The benches step at up to 5 ns, which the logic block testbench showed to be too coarse.
+     - Open. Tried at tt: trapezoidal and gear integration, a maximum step of 1 ns, itl4 of 100, 1 pF of pad capacitance, the inductor replaced by a resistor, fsource's ARM tied high, and the slices' VDD_SW tied to VDD. Each run still stopped, between 0.16 and 0.97 us, always naming the node between the package resistor and inductor. The decks are kept in tb/ with their own configuration (tb/macro.toml) and are listed as pending until they run through.

@@ -1,0 +1,171 @@
+Numelt datasheet
+================
+
+Numelt stores 16 trim bits in 32 silicided poly links of the kit (rsil, 0.5 um
+by 2 um, about 45 ohm intact). A bit is written by blowing the left link for 1
+or the right link for 0, from VDDH through the FSOURCE rail. The macro reads a
+bit by comparing the two links of its pair, so it needs no reference for a
+normal read. An unprogrammed bit, with both links intact, has no defined read
+value.
+
+All figures below are from schematics (nothing is drawn yet) and name the
+testbench that printed them. Block testbench figures come from runs of the
+block alone, which sign-off does not judge.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD, VDDH, VSS
+     - supply
+     -
+     - 1.08 to 1.32 V and 3.0 to 3.6 V
+   * - CLK
+     - in
+     - VDD
+     - 20 MHz. Keep it running for one cycle after BUSY falls, so the logic can go to sleep.
+   * - RST_N
+     - in
+     - VDD
+     - Low forces DOUT to the per-bit default and VALID low. Its release starts a load.
+   * - RD
+     - in
+     - VDD
+     - A rising edge starts a reload. DOUT keeps its value until the new strobe. Ignored while BUSY.
+   * - TR[1:0]
+     - in
+     - VDD
+     - With RD, 01 puts the 10 kohm reference in place of the right half and 10 in place of the left. 11 is refused.
+   * - PGM
+     - in
+     - VDD
+     - A rising edge with VALID high, BUSY low and TR 00 blows the bit at ADDR with DIN. The pulse lasts while PGM is high, up to 20 us.
+   * - ADDR[3:0], DIN
+     - in
+     - VDD
+     - Sampled when the request is taken. Hold them, and TR, steady from the rising edge of RD or PGM until BUSY falls.
+   * - DEF[15:0]
+     - in (tie)
+     - VDD
+     - Per-bit value of DOUT during reset.
+   * - DOUT[15:0]
+     - out
+     - VDD
+     - Loaded bits.
+   * - BUSY, VALID
+     - out
+     - VDD
+     - A load or program is under way. DOUT holds loaded data.
+
+A rising edge of RD or PGM is captured in the always-on domain, so one edge
+gives exactly one operation, and a pin held high gives no second one.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - File
+     - Supply
+   * - FSOURCE switch, non-overlap generator, slope-limited gate drives, VDD-good and FSOURCE-low detectors
+     - spice/fsource.sp
+     - VDD, VDDH
+   * - Level shifter with safe force
+     - spice/level_shifter.sp
+     - VDD, VDDH
+   * - Bit slice (program NMOS, read clamps, loads, sense flip-flop)
+     - spice/bit_slice.sp
+     - all
+   * - Referenced loads, isolation and 10 kohm reference
+     - spice/load_ref.sp
+     - VDD_SW
+   * - StrongARM latch and DOUT latch
+     - spice/sense_ff.sp
+     - VDD_SW, VDD
+   * - Header, wake and request latches, VALID latch, clamps
+     - spice/power_gate.sp
+     - VDD
+   * - Load sequencer and program control, 29 flip-flops, 1704 transistors
+     - rtl/numelt_ctrl.sv
+     - VDD_SW
+
+Program
+-------
+
+FSOURCE rises at a limited slope, so the peak VDDH current stays within 0.3%
+of the settled link current at every corner (sign-off testbench ``program``).
+The pull-up is an hv PMOS of 500 um by 0.5 um and the pull-down an hv NMOS of
+400 um by 0.6 um. Each gate is first stepped to the edge of conduction and then
+moved under a current limit against a 3 pF MIM Miller capacitor. Note that an
+hv gate sees up to 3.6 V at the top of the VDDH range, 0.3 V above the kit's
+3.3 V rating at 27 C.
+
+The current in an unselected link is above the 1 uA limit in the macro
+testbench (1.1 to 2.3 uA, sign-off testbench ``program``), so the slope limit
+must still come down or the fuse-node capacitance must shrink.
+
+Read
+----
+
+Block testbench ``tb/bit_slice_block.sp`` (one slice, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Bit-line differential at the strobe, 2 kohm (mV)
+     - 96.6
+     - 101.9
+     - 110.4
+     - 100.4
+     - 83.1
+   * - Same, 1 kohm (mV)
+     - 46.1
+     - 45.4
+     - 53.2
+     - 45.8
+     - 39.5
+   * - Read current, one half (uA)
+     - 40.6
+     - 32.8
+     - 49.4
+     - 35.1
+     - 33.1
+   * - Test-read current (uA)
+     - 12.5
+     - 9.3
+     - 15.8
+     - 10.0
+     - 10.5
+   * - Largest bit-line voltage (V)
+     - 0.30
+     - 0.24
+     - 0.37
+     - 0.26
+     - 0.26
+
+Every case (2 kohm and 1 kohm both ways, 6 and 16 kohm in both test modes)
+read correctly at every corner, and in a 10-sample mismatch run at tt. The
+sense offset sigma from a 10-sample staircase run is 3.7 mV.
+
+Standby
+-------
+
+The logic, the StrongARM stages and the loads sit on VDD_SW behind an hv PMOS
+header that opens after VALID. The block testbench of power_gate and the logic
+(``tb/power_gate_block.sp``) gives 0.07 nA at tt and 19 nA at ff, most of it
+the header. The fsource block testbench gives 1.6 nA at tt and 30.5 nA at ff,
+3.6 V. The whole-macro standby figure waits for the load testbench.

@@ -29,7 +29,29 @@ bits once, latches them on DOUT and switches its read path and logic off.
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the schematic (no block is drawn yet) and from the sign-off
+run `signoff run signoff/numelt.toml`, testbench `program`. The first four rows are at VDDH 3.0 V and program_unselected (the project's own row, over a program and a repeat pulse on a blown link) at each corner's own VDDH. program_unselected is missed at every corner. The
+full table that a run writes is `build/signoff/numelt/spec/table.md`.
+
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| program_rise | at most 0.5 us | 0.351 | 0.36 | 0.328 | 0.327 | 0.438 |
+| program_hold | at least 12 mA | 15.1 | 15.2 | 15 | 15.4 | 15.1 |
+| program_peak | at most 1.3 | 1.002 | 1.002 | 1.002 | 1.002 | 1.002 |
+| program_overlap | at most 100 uA | 0.161 | 0.00246 | 1.84 | 0.0114 | 0.818 |
+| program_unselected | at most 1 uA | 1.25 | 1.77 | 1.3 | 2.3 | 1.5 |
+
+The figures of the load, test-read and function rows are missing because the
+whole-macro testbenches (`tb/function.sp`, `tb/load.sp`, `tb/test_read.sp`,
+configuration `tb/macro.toml`) do not run through in ngspice yet. They stop
+with "timestep too small" a few clock edges after reset release. Those rows,
+`function_typical` among them, stand in `signoff/pending` with every part not
+built yet, so the sign-off verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+
+The blocks were simulated alone in their own testbenches at every corner.
+Those runs are not part of sign-off, and their figures are in
+`doc/datasheet.rst`.
+
 
 ## Using it
 
