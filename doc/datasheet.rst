@@ -159,13 +159,14 @@ Block testbench ``tb/bit_slice_block.sp`` (one slice, schematic):
 
 Every case (2 kohm and 1 kohm both ways, 6 and 16 kohm in both test modes)
 read correctly at every corner, and in a 10-sample mismatch run at tt. The
-sense offset sigma from a 10-sample staircase run is 3.7 mV.
+sense offset sigma from a 10-sample staircase run of a scratch testbench,
+which is not kept in the tree, is 3.7 mV.
 
 Standby
 -------
 
 The logic, the StrongARM stages and the loads sit on VDD_SW behind an hv PMOS
-header that opens after VALID. The block testbench of power_gate and the logic
+header that switches off after VALID. The block testbench of power_gate and the logic
 (``tb/power_gate_block.sp``) gives 0.07 nA at tt and 19 nA at ff, most of it
 the header. The fsource block testbench gives 1.6 nA at tt and 30.5 nA at ff,
 3.6 V. The whole-macro standby figure waits for the load testbench.

@@ -30,8 +30,11 @@ bits once, latches them on DOUT and switches its read path and logic off.
 ## Results
 
 Figures come from the schematic (no block is drawn yet) and from the sign-off
-run `signoff run signoff/numelt.toml`, testbench `program`. The first four rows are at VDDH 3.0 V and program_unselected (the project's own row, over a program and a repeat pulse on a blown link) at each corner's own VDDH. program_unselected is missed at every corner. The
-full table that a run writes is `build/signoff/numelt/spec/table.md`.
+run `signoff run signoff/numelt.toml`, testbench `program`. The first four
+rows are at VDDH 3.0 V. program_unselected, the project's own row over a
+program and a repeat pulse on a blown link, is at each corner's own VDDH and is
+missed at every corner. The full table that a run writes is
+`build/signoff/numelt/spec/table.md`.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -48,9 +51,9 @@ with "timestep too small" a few clock edges after reset release. Those rows,
 `function_typical` among them, stand in `signoff/pending` with every part not
 built yet, so the sign-off verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
-The blocks were simulated alone in their own testbenches at every corner.
-Those runs are not part of sign-off, and their figures are in
-`doc/datasheet.rst`.
+The blocks were also simulated alone in their own testbenches. Those runs are
+not part of sign-off, and their figures, with the corners at which they were
+run, are in `doc/datasheet.rst`.
 
 
 ## Using it
@@ -66,7 +69,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the logic, writes its transistor netlist and runs the function testbench at the typical corner, printing the word it wrote and the word it read |
+| `make` | synthesises the logic, writes its transistor netlist and runs the function testbench at the typical corner (`CORNER=ss` and so on for others), which prints the word it wrote and the word it read. The testbench still stops early, as the results section says |
 | `make test` | runs the project's script tests and then `signoff run` on every configuration in `signoff/`, and prints the pending list and each bench's run time |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`.
