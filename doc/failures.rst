@@ -85,4 +85,4 @@ and the change that fixed it. The bench and corner name the run that showed it.
      - The block testbench uses 1 ns steps and reltol 1e-4.
    * - whole macro testbenches (function, load, test_read), every corner tried
      - The operating point at full supply does not converge, and with the supplies ramped the transient stops with "timestep too small" a few clock edges after reset release (tt at 0.16 us). The benches step at up to 5 ns, which the logic block testbench showed to be too coarse.
-     - Open. Tried at tt: trapezoidal and gear integration, a maximum step of 1 ns, itl4 of 100, 1 pF of pad capacitance, the inductor replaced by a resistor, fsource's ARM tied high, and the slices' VDD_SW tied to VDD. Each run still stopped, between 0.16 and 0.97 us, always naming the node between the package resistor and inductor. The decks are kept in tb/ with their own configuration (tb/macro.toml) and are listed as pending until they run through.
+     - Open. Tried at tt: trapezoidal, gear and backward-Euler integration, a maximum step of 1 ns, itl4 of 100, 1 pF of pad capacitance, the inductor replaced by a resistor, fsource's ARM tied high, and the slices' VDD_SW tied to VDD. Each run still stopped, between 0.16 and 0.97 us, always naming the node between the package resistor and inductor. The decks are kept in tb/ with their own configuration (tb/macro.toml) and are listed as pending until they run through.
