@@ -9,10 +9,11 @@
 + FN_R0 FN_R1 FN_R2 FN_R3 FN_R4 FN_R5 FN_R6 FN_R7 FN_R8 FN_R9 FN_R10 FN_R11 FN_R12 FN_R13 FN_R14 FN_R15
 
 * power gate and wake
-xgate VDD VSS VDD_SW RST_N RD PGM SLEEP RD_ACK PGM_ACK VALID_SET BUSY_I SAE_I PRST_N ARM RD_REQ PGM_REQ VALID SAE BUSY power_gate
+xgate VDD VSS VDD_SW RST_N RD PGM SLEEP RD_ACK PGM_ACK VALID_SET BUSY_I SAE_I PRST_N ARM RD_REQ PGM_REQ VALID SAE BUSY
++ CLK CLK_SW power_gate
 
 * sequencer on the switched supply
-xctrl CLK PRST_N RST_N RD_REQ PGM_REQ PGM TR0 TR1 ADDR0 ADDR1 ADDR2 ADDR3 DIN FS_LOW VALID FS_EN
+xctrl CLK_SW PRST_N RST_N RD_REQ PGM_REQ PGM TR0 TR1 ADDR0 ADDR1 ADDR2 ADDR3 DIN FS_LOW VALID FS_EN
 + SEL_L0 SEL_L1 SEL_L2 SEL_L3 SEL_L4 SEL_L5 SEL_L6 SEL_L7 SEL_L8 SEL_L9 SEL_L10 SEL_L11 SEL_L12 SEL_L13 SEL_L14 SEL_L15
 + SEL_R0 SEL_R1 SEL_R2 SEL_R3 SEL_R4 SEL_R5 SEL_R6 SEL_R7 SEL_R8 SEL_R9 SEL_R10 SEL_R11 SEL_R12 SEL_R13 SEL_R14 SEL_R15
 + LOAD TEST REF_L REF_R SAE_I VALID_SET BUSY_I SLEEP RD_ACK PGM_ACK VDD_SW VSS numelt_ctrl

@@ -1,6 +1,6 @@
 * Power gate and wake logic
 .subckt power_gate VDD VSS VDD_SW RST_N RD PGM SLEEP RD_ACK PGM_ACK VALID_SET BUSY_I SAE_I
-+ PRST_N ARM RD_REQ PGM_REQ VALID SAE BUSY
++ PRST_N ARM RD_REQ PGM_REQ VALID SAE BUSY CLK CLK_SW
 
 * The always-on gates are drawn in hv devices rather than taken from the lv
 * cells, because lv leakage at ff, 85 C would use a third of the macro's
@@ -121,6 +121,17 @@ xready_n2 ready_1 switch_up VSS VSS sg13_hv_nmos w=1u l=0.45u
 * The inverter runs from VDD_SW, so PRST_N stays low while VDD_SW is off.
 xprst PRST_N ready_b VDD_SW VSS sg13g2_inv_2
 xwire_prst PRST_N VSS cparasitic c=30f
+
+* clock gate
+* CLK reaches the logic only once ready is up, so a resetting or half-powered
+* VDD_SW domain is never clocked. The gate is on VDD and drops to 0 V asleep.
+xclk_nand_p1 clk_b CLK VDD VDD sg13_hv_pmos w=1u l=0.45u
+xclk_nand_p2 clk_b ready VDD VDD sg13_hv_pmos w=1u l=0.45u
+xclk_nand_n1 clk_b CLK clk_1 VSS sg13_hv_nmos w=1u l=0.45u
+xclk_nand_n2 clk_1 ready VSS VSS sg13_hv_nmos w=1u l=0.45u
+xclk_p CLK_SW clk_b VDD VDD sg13_hv_pmos w=6u l=0.45u           $ 29 clock pins and 200 um of wire
+xclk_n CLK_SW clk_b VSS VSS sg13_hv_nmos w=3u l=0.45u
+xwire_clk CLK_SW VSS cparasitic c=30f
 
 * arm delay
 xready_inv_p ready ready_b VDD VDD sg13_hv_pmos w=1u l=0.45u
