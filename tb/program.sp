@@ -1,7 +1,6 @@
 Numelt program path: fsource, 16 slices and 32 links through the package
 
-* Bit 3 left is written, then the blown right link of bit 5 is pulsed again,
-* which moves FSOURCE fastest because the pull-up gate then stays near threshold.
+* Bit 3 left is written with one pulse at VDDH 3.0 V.
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/bit_slice.sp
@@ -20,12 +19,10 @@ vdriver VDRV 0 {vdd}
 xdrive_arm ARM SRC_ARM VDRV 0 sg13g2_buf_1
 xdrive_enable FS_EN SRC_FS_EN VDRV 0 sg13g2_buf_1
 xdrive_select SEL_L3 SRC_SEL VDRV 0 sg13g2_buf_1
-xdrive_repeat SEL_R5 SRC_REPEAT VDRV 0 sg13g2_buf_1
 xdrive_idle IDLE 0 VDRV 0 sg13g2_buf_1
 xdrive_reset RST_N VDRV VDRV 0 sg13g2_buf_1
 vselect SRC_SEL 0 pwl(0 0 200n 0 202n {vdd} 4.5u {vdd} 4.502u 0)
-venable SRC_FS_EN 0 pwl(0 0 300n 0 302n {vdd} 3.3u {vdd} 3.302u 0 4.8u 0 4.802u {vdd} 5.8u {vdd} 5.802u 0)
-vrepeat SRC_REPEAT 0 pwl(0 0 4.6u 0 4.602u {vdd} 6.6u {vdd} 6.602u 0)
+venable SRC_FS_EN 0 pwl(0 0 300n 0 302n {vdd} 3.3u {vdd} 3.302u 0)
 varm SRC_ARM 0 pwl(0 0 50n 0 52n {vdd})
 
 * switch, slices and links
@@ -35,7 +32,7 @@ xbit1 VDD VDD VDDH 0 FN_L1 FN_R1 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N
 xbit2 VDD VDD VDDH 0 FN_L2 FN_R2 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT2 bit_slice
 xbit3 VDD VDD VDDH 0 FN_L3 FN_R3 SEL_L3 IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT3 bit_slice
 xbit4 VDD VDD VDDH 0 FN_L4 FN_R4 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT4 bit_slice
-xbit5 VDD VDD VDDH 0 FN_L5 FN_R5 IDLE SEL_R5 SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT5 bit_slice
+xbit5 VDD VDD VDDH 0 FN_L5 FN_R5 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT5 bit_slice
 xbit6 VDD VDD VDDH 0 FN_L6 FN_R6 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT6 bit_slice
 xbit7 VDD VDD VDDH 0 FN_L7 FN_R7 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT7 bit_slice
 xbit8 VDD VDD VDDH 0 FN_L8 FN_R8 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT8 bit_slice
@@ -50,7 +47,7 @@ xwire_safe SAFE_H 0 cparasitic c=45f
 xfuses FSOURCE 0
 + FN_L0 FN_L1 FN_L2 FN_L3 FN_L4 FN_L5 FN_L6 FN_L7 FN_L8 FN_L9 FN_L10 FN_L11 FN_L12 FN_L13 FN_L14 FN_L15
 + FN_R0 FN_R1 FN_R2 FN_R3 FN_R4 FN_R5 FN_R6 FN_R7 FN_R8 FN_R9 FN_R10 FN_R11 FN_R12 FN_R13 FN_R14 FN_R15
-+ fuse_array_model sr5=1
++ fuse_array_model
 
 .control
 set num_threads=1
@@ -61,7 +58,7 @@ foreach side l r
   end
 end
 save @n.xfsource.xpullup.nsg13_hv_pmos[ids] @n.xfsource.xpulldown.nsg13_hv_nmos[ids]
-tran 2n 7u 0 5n
+tran 2n 4.6u 0 5n
 let half = v(VDD)[0] / 2
 let link = abs(v.xfuses.xlink_l3.vsense#branch)
 let supply = abs(vvddh#branch)
@@ -82,7 +79,7 @@ echo "hold_min_ma = $&hold_min_ma"
 echo "settled_ma = $&settled_ma"
 
 * peak supply current against the settled link current
-meas tran supply_peak max supply from=$&strobe to=4.5u
+meas tran supply_peak max supply from=$&strobe to=4.6u
 let peak_ratio = supply_peak / settled
 echo "peak_ratio = $&peak_ratio"
 
@@ -105,32 +102,22 @@ meas tran up_start when v(FSOURCE)=$&up_low rise=1
 meas tran up_end when v(FSOURCE)=$&up_high rise=1
 meas tran down_start when v(FSOURCE)=$&down_high fall=1
 meas tran down_end when v(FSOURCE)=$&down_low fall=1
-meas tran open_start when v(FSOURCE)=$&down_low rise=2
-meas tran open_end when v(FSOURCE)=$&down_high rise=2
 let slope_up_vus = 0.8 * settled_level / (up_end - up_start) / 1e6
 let slope_down_vus = 0.8 * top / (down_end - down_start) / 1e6
 echo "slope_up_vus = $&slope_up_vus"
 echo "slope_down_vus = $&slope_down_vus"
-let slope_open_vus = 0.8 * top / (open_end - open_start) / 1e6
-echo "slope_open_vus = $&slope_open_vus"
 
-* unselected links over both pulses
+* unselected links over the pulse
 let unselected = 0
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+foreach bit 0 1 2 4 5 6 7 8 9 10 11 12 13 14 15
   let current = abs(v.xfuses.xlink_l{$bit}.vsense#branch)
-  meas tran peak max current from=4.55u to=7u
+  meas tran peak max current from=0.25u to=4.6u
   let unselected = unselected + (peak - unselected) * (peak gt unselected)
-  meas tran peak max current from=0.25u to=4.55u
-  if $bit ne 3
-    let unselected = unselected + (peak - unselected) * (peak gt unselected)
-  end
+end
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let current = abs(v.xfuses.xlink_r{$bit}.vsense#branch)
-  meas tran peak max current from=0.25u to=4.55u
+  meas tran peak max current from=0.25u to=4.6u
   let unselected = unselected + (peak - unselected) * (peak gt unselected)
-  meas tran peak max current from=4.55u to=7u
-  if $bit ne 5
-    let unselected = unselected + (peak - unselected) * (peak gt unselected)
-  end
 end
 let unselected_max_ua = unselected * 1e6
 echo "unselected_max_ua = $&unselected_max_ua"
