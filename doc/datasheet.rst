@@ -29,7 +29,7 @@ Pins
    * - CLK
      - in
      - VDD
-     - 20 MHz. Keep it running for one cycle after BUSY falls, so the logic can go to sleep.
+     - 20 MHz. Keep it running for one cycle after BUSY falls, so the logic can go to sleep. The macro passes CLK to its logic only while the switched supply is up.
    * - RST_N
      - in
      - VDD
@@ -108,9 +108,12 @@ moved under a current limit against a 3 pF MIM Miller capacitor. Note that an
 hv gate sees up to 3.6 V at the top of the VDDH range, 0.3 V above the kit's
 3.3 V rating at 27 C.
 
-The current in an unselected link is above the 1 uA limit in the macro
-testbench (1.1 to 2.3 uA, sign-off testbench ``program``), so the slope limit
-must still come down or the fuse-node capacitance must shrink.
+With one pulse on an intact link at VDDH 3.0 V, the largest current in an
+unselected link is 0.45 to 0.79 uA over the five corners (sign-off testbench
+``program``). A repeat pulse on a blown link moves FSOURCE about twice as fast
+and gave 1.25 to 2.3 uA in an earlier two-pulse version of that testbench, so
+that case is still above the 1 uA limit. It moves to the modes testbench, which
+is not built yet.
 
 Read
 ----

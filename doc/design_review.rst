@@ -88,5 +88,32 @@ that bench exists in this tree and runs ("deck only" means that the testbench is
      - The Miller capacitor limits the rate of FSOURCE minus the gate voltage. A repeat pulse on a link that opened only partly keeps the gate near threshold, so FSOURCE moves about twice as fast as with an intact link and an unselected node passes 1.8 uA.
      - serious
      - The slope limit is set for the open-link case, with a pull-up large enough that the intact case needs little overdrive.
-     - the program bench pulses a blown link again after a normal program, inside ``program.unselected_max_ua`` at every corner (row program_unselected).
+     - a repeat pulse on a blown link in the modes bench, inside the unselected-link figure at every corner. The program bench now runs one pulse only.
+     - no
+
+A review of the first cut found the cases below. They were worked on the
+netlists and in runs outside sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 20 5
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R10
+     - Every whole-macro transient that keeps numelt_ctrl stops with "timestep too small" near 0.16 us at tt. The Newton iteration diverges to NaN at a time point where the flip-flops of a half-powered VDD_SW domain are clocked, and ngspice cannot recover from it with the kit's compiled PSP model (the trace is under Design failures).
+     - serious
+     - CLK reaches the logic through a gate in power_gate's always-on domain that opens only with ready, and the benches that run the logic use gear integration.
+     - wake bench (power_gate and numelt_ctrl from a ramped supply, then wakes by RD and by PGM from a discharged VDD_SW), every corner (row wake). ``function.errors`` at tt (row function_typical) is still open: the whole macro stops at 0.615 us.
+     - partly
+   * - R14
+     - One program run took over 38 CPU minutes at ss, and the function deck at five corners would take about 14 CPU hours.
+     - serious
+     - The program deck runs one pulse at VDDH 3.0 V only, the repeat pulse moves to the modes bench, and each deck saves only what it measures. CI prints each bench's run time and the total.
+     - CI log and the README's CI time.
      - yes
+

@@ -84,5 +84,11 @@ and the change that fixed it. The bench and corner name the run that showed it.
      - A maximum step of 5 ns, or gear with the default reltol, stopped with "timestep too small" once the logic switched.
      - The block testbench uses 1 ns steps and reltol 1e-4.
    * - whole macro testbenches (function, load, test_read), every corner tried
-     - The operating point at full supply does not converge, and with the supplies ramped the transient stops with "timestep too small" a few clock edges after reset release (tt at 0.16 us). The benches step at up to 5 ns, which the logic block testbench showed to be too coarse.
-     - Open. Tried at tt: trapezoidal, gear and backward-Euler integration, a maximum step of 1 ns, itl4 of 100, 1 pF of pad capacitance, the inductor replaced by a resistor, fsource's ARM tied high, and the slices' VDD_SW tied to VDD. Each run still stopped, between 0.16 and 0.97 us, always naming the node between the package resistor and inductor. The decks are kept in tb/ with their own configuration (tb/macro.toml) and are listed as pending until they run through.
+     - The operating point at full supply does not converge, and with the supplies ramped the transient stops with "timestep too small" a few clock edges after reset release (tt at 0.16 us), always naming a node of the bench's pin drivers. Runs with trapezoidal, gear and backward-Euler integration, a 1 ns step, itl4 of 100, pad capacitance, the inductor replaced by a resistor, ARM tied high and the slices on VDD all stopped between 0.16 and 0.97 us.
+     - See the next entry for the cause, found on the small deck of power_gate and numelt_ctrl.
+   * - power_gate and numelt_ctrl small deck, tt (the whole-macro stop in one minute)
+     - The stop at 0.161 us was traced in a debug build of the same ngspice release, with prints in its Newton loop, outside the project. At the failing time point the Newton iteration diverges: its first step moves every flip-flop's internal clock node from 0.25 V to -1.3 V, and the next ones reach 7 V, 20 V, 600 V, 3e4 V and 1e49 V before the solution turns to NaN. The kit's PSP model is compiled Verilog-A with no voltage limiting, so nothing bounds a Newton step as ngspice does for its built-in MOS models. ngspice then retries with shorter steps, but the compiled models start each retry from the last iterate rather than from the last accepted time point, so after one NaN every retry fails and the step shrinks to 6e-21 s. The node that the message names is only the first node of the matrix. The first large step comes from trapezoidal ringing on the clock nodes of flip-flops whose VDD_SW was rising through 0.3 to 0.5 V with CLK toggling into them. Tolerances (abstol, vntol, chgtol, gmin, rshunt), KLU, xmu and a 0.5 ns step did not help, and a 0.2 ns step or trtol of 1 ran through at 450 to 750 s for 2 us of logic alone.
+     - CLK now reaches the logic through a gate in power_gate's always-on domain that opens with ready, so a resetting or half-powered VDD_SW domain is never clocked, and the whole-macro decks use gear integration, which does not ring. The small deck then runs through 2 us with a 1 or 5 ns step limit. Gear with reltol 1e-3 still stops at 0.16 us.
+   * - whole macro function testbench and wake testbench, after the clock gate
+     - With the clock gate and gear integration the whole-macro function testbench still stops with "timestep too small" at 0.615 us at tt, during the power-on load, after 10 CPU minutes. The wake testbench (power_gate and numelt_ctrl from a ramped supply) stops at 0.179 us at ss, and started asleep from DC supplies it stops at 0.473 us at sf, after the reset release. Each is the same Newton divergence at a switching event, so gear and the clock gate make it rarer but do not remove it.
+     - Open. A cure has to keep every Newton step of the kit's PSP model small at every switching event, at every corner, at a CPU cost that CI can carry. trtol of 1 and a 0.2 ns step limit do that on the small deck but cost three to four times gear's 400 s for 2 us.
