@@ -91,4 +91,4 @@ and the change that fixed it. The bench and corner name the run that showed it.
      - CLK now reaches the logic through a gate in power_gate's always-on domain that opens with ready, so a resetting or half-powered VDD_SW domain is never clocked, and the whole-macro decks use gear integration, which does not ring. The small deck then runs through 2 us with a 1 or 5 ns step limit. Gear with reltol 1e-3 still stops at 0.16 us.
    * - whole macro function testbench and wake testbench, after the clock gate
      - With the clock gate and gear integration the whole-macro function testbench still stops with "timestep too small" at 0.615 us at tt, during the power-on load, after 10 CPU minutes. The wake testbench (power_gate and numelt_ctrl from a ramped supply) stops at 0.179 us at ss, and started asleep from DC supplies it stops at 0.473 us at sf, after the reset release. Each is the same Newton divergence at a switching event, so gear and the clock gate make it rarer but do not remove it.
-     - Open. A cure has to keep every Newton step of the kit's PSP model small at every switching event, at every corner, at a CPU cost that CI can carry. trtol of 1 and a 0.2 ns step limit do that on the small deck but cost three to four times gear's 400 s for 2 us.
+     - Open. A cure has to keep every Newton step of the kit's PSP model small at every switching event, at every corner, at a CPU cost that CI can carry. trtol of 1 and a 0.2 ns step limit do that on the small deck but cost three to four times gear's 400 s for 2 us. With gear and trtol of 1 the wake testbench ran through at sf (two strobes, one pulse, VDD_SW at 0.2 mV at the RD wake) in 1954 CPU s, against about 1150 s of wall time a corner for gear alone at tt, ff and fs.
