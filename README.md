@@ -61,8 +61,9 @@ function testbench stops at 0.615 us at tt. Those rows, `function_typical`
 among them, stand in `signoff/pending` with every part not built yet, so the
 sign-off verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
-CI runs the five program runs, about 43 CPU minutes in all in the run above,
-the slowest (ss) 20 minutes, which fits a 2-core machine.
+CI runs the five program runs. The last `.ci/run` on a clean clone, limited to
+two cores, took 18 minutes, with 2100 s of ngspice time in all (the slowest run,
+ss, 1069 s).
 
 The blocks were also simulated alone in their own testbenches. Those runs are
 not part of sign-off, and their figures, with the corners at which they were
