@@ -8,11 +8,6 @@ Numelt function: program one bit from the pins and reload
 .include tb/fuse_array_model.sp
 .include tb/macro.sp
 
-* Gear integration, because trapezoidal integration rings on the logic's
-* internal nodes and the first Newton step of the next time point then runs
-* away (the kit's PSP model has no voltage limiting).
-.option method=gear
-
 * preset word 0xA5C3 less bit 3, which is then written 1 from the pins
 xfuses FSOURCE 0
 + FN_L0 FN_L1 FN_L2 FN_L3 FN_L4 FN_L5 FN_L6 FN_L7 FN_L8 FN_L9 FN_L10 FN_L11 FN_L12 FN_L13 FN_L14 FN_L15

@@ -8,9 +8,6 @@ Numelt power-on load and standby
 .include tb/fuse_array_model.sp
 .include tb/macro.sp
 
-* Gear integration, as in the function testbench
-.option method=gear
-
 .param rblown=2000
 
 * written word 0xA5C3

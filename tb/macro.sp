@@ -1,5 +1,10 @@
 * Numelt macro harness
 
+* Gear integration, because trapezoidal integration rings on the logic's
+* internal nodes and the first Newton step of the next time point then runs
+* away (the kit's PSP model has no voltage limiting).
+.option method=gear
+
 * supplies and package
 * The supplies ramp up in 200 ns, because the operating point of the whole
 * macro at full supply does not converge.

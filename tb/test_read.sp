@@ -8,9 +8,6 @@ Numelt test read against the 10 kohm reference
 .include tb/fuse_array_model.sp
 .include tb/macro.sp
 
-* Gear integration, as in the function testbench
-.option method=gear
-
 * left links of bits 0 to 7 and right links of bits 8 to 15 blown, 6 kohm then 16 kohm
 xfuses FSOURCE 0
 + FN_L0 FN_L1 FN_L2 FN_L3 FN_L4 FN_L5 FN_L6 FN_L7 FN_L8 FN_L9 FN_L10 FN_L11 FN_L12 FN_L13 FN_L14 FN_L15

@@ -81,23 +81,19 @@ let vdd_sw_program_mv = vdd_sw_program * 1e3
 echo "vdd_sw_read_mv = $&vdd_sw_read_mv"
 echo "vdd_sw_program_mv = $&vdd_sw_program_mv"
 
-* count strobes, pulses and sleep requests
+* count strobes and pulses
 let strobe_high = v(SAE) gt half
 let pulse_high = v(FS_EN) gt half
-let sleep_high = v(SLEEP) gt half
 let strobes = 0
 let pulses = 0
-let sleeps = 0
 let index = 1
 while index < length(strobe_high)
   let strobes = strobes + (strobe_high[index] gt strobe_high[index - 1])
   let pulses = pulses + (pulse_high[index] gt pulse_high[index - 1])
-  let sleeps = sleeps + (sleep_high[index] gt sleep_high[index - 1])
   let index = index + 1
 end
 echo "strobes = $&strobes"
 echo "pulses = $&pulses"
-echo "sleeps = $&sleeps"
 
 * errors: one load and one reload, one pulse, both wakes from an empty
 * VDD_SW, VALID high and BUSY low at the end
