@@ -62,8 +62,8 @@ among them, stand in `signoff/pending` with every part not built yet, so the
 sign-off verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
 CI runs the five program runs. The last `.ci/run` on a clean clone, limited to
-two cores, took 15 minutes, with 1764 s of ngspice time in all (the slowest run,
-ss, 910 s).
+two cores, took 16 minutes, with 1904 s of ngspice time in all (the slowest run,
+ss, 964 s).
 
 The blocks were also simulated alone in their own testbenches. Those runs are
 not part of sign-off, and their figures, with the corners at which they were
