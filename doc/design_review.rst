@@ -108,7 +108,7 @@ netlists and in runs outside sign-off.
      - Every whole-macro transient that keeps numelt_ctrl stops with "timestep too small" near 0.16 us at tt. The Newton iteration diverges to NaN at a time point where the flip-flops of a half-powered VDD_SW domain are clocked, and ngspice cannot recover from it with the kit's compiled PSP model (the trace is under Design failures).
      - serious
      - CLK reaches the logic through a gate in power_gate's always-on domain that opens only with ready, and the benches that run the logic use gear integration.
-     - wake bench (power_gate and numelt_ctrl from a ramped supply, then wakes by RD and by PGM from a discharged VDD_SW), every corner (row wake). ``function.errors`` at tt (row function_typical) is still open: the whole macro stops at 0.615 us.
+     - wake bench (power_gate and numelt_ctrl started asleep, then woken by reset, RD and PGM from a discharged VDD_SW), run by hand. ``function.errors`` at tt (row function_typical) is still open: the whole-macro function testbench, started asleep from steady supplies with gear and a 0.5 ns step limit, programs the link and then stops at 3.12 us of 5 us after 43 CPU minutes.
      - partly
    * - R14
      - One program run took over 38 CPU minutes at ss, and the function deck at five corners would take about 14 CPU hours.
@@ -116,4 +116,9 @@ netlists and in runs outside sign-off.
      - The program deck runs one pulse at VDDH 3.0 V only, the repeat pulse moves to the modes bench, and each deck saves only what it measures. CI prints each bench's run time and the total.
      - CI log and the README's CI time.
      - yes
-
+   * - F4
+     - The function testbench programs one of the 32 select paths, and no other testbench drives SEL through numelt.sp, so a swapped SEL or FN connection in the top netlist would pass and blow the wrong link.
+     - serious
+     - ``scripts/connections.tcl`` reads numelt.sp, the bit_slice ports and the logic netlist's port order, and checks each slice's SEL_L, SEL_R, FN_L, FN_R, DEF and DOUT against its bit.
+     - ``tests/connections_test.tcl`` in ``make test``, with planted swaps of SEL, FN, DOUT and DEF, a missing and a duplicated slice, and a garbled netlist under ``tests/cases/``.
+     - yes

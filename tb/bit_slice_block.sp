@@ -1,5 +1,4 @@
 bit_slice block testbench
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include tb/efuse_model.sp
 .include spice/bit_slice.sp
 

@@ -1,5 +1,4 @@
 fsource block bench
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include tb/efuse_model.sp
 .param linkstate=0 fall_time=4.6u read_current=1.6m
 

@@ -1,6 +1,5 @@
 Numelt power-on load and standby
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/rtl/numelt_ctrl.sp
 .include spice/bit_slice.sp
 .include spice/numelt.sp
@@ -20,10 +19,30 @@ xfuses FSOURCE 0
 + rl0={rblown} rl1={rblown} rl6={rblown} rl7={rblown} rl8={rblown} rl10={rblown} rl13={rblown} rl15={rblown}
 + rr2={rblown} rr3={rblown} rr4={rblown} rr5={rblown} rr9={rblown} rr11={rblown} rr12={rblown} rr14={rblown}
 
-* stimulus: reset release, then the clock stops for the standby window
-vclock SRC_CLK 0 pulse(0 {vdd} 20n 1n 1n 24n 50n)
-vclock_enable SRC_CLK_EN 0 pwl(0 {vdd} 1.6u {vdd} 1.602u 0)
-vreset SRC_RST_N 0 pwl(0 0 500n 0 502n {vdd})
+* asleep with VDD_SW empty, VALID low and every latch opposite to the word
+.ic v(xcore.xgate.wake)=0 v(xcore.xgate.hold_b)={vdd} v(xcore.VDD_SW)=0
++ v(xcore.xgate.valid_b)={vdd} v(VALID)=0
++ v(xcore.xbit0.xsense.Q)=0 v(xcore.xbit0.xsense.QB)={vdd}
++ v(xcore.xbit1.xsense.Q)=0 v(xcore.xbit1.xsense.QB)={vdd}
++ v(xcore.xbit2.xsense.Q)={vdd} v(xcore.xbit2.xsense.QB)=0
++ v(xcore.xbit3.xsense.Q)={vdd} v(xcore.xbit3.xsense.QB)=0
++ v(xcore.xbit4.xsense.Q)={vdd} v(xcore.xbit4.xsense.QB)=0
++ v(xcore.xbit5.xsense.Q)={vdd} v(xcore.xbit5.xsense.QB)=0
++ v(xcore.xbit6.xsense.Q)=0 v(xcore.xbit6.xsense.QB)={vdd}
++ v(xcore.xbit7.xsense.Q)=0 v(xcore.xbit7.xsense.QB)={vdd}
++ v(xcore.xbit8.xsense.Q)=0 v(xcore.xbit8.xsense.QB)={vdd}
++ v(xcore.xbit9.xsense.Q)={vdd} v(xcore.xbit9.xsense.QB)=0
++ v(xcore.xbit10.xsense.Q)=0 v(xcore.xbit10.xsense.QB)={vdd}
++ v(xcore.xbit11.xsense.Q)={vdd} v(xcore.xbit11.xsense.QB)=0
++ v(xcore.xbit12.xsense.Q)={vdd} v(xcore.xbit12.xsense.QB)=0
++ v(xcore.xbit13.xsense.Q)=0 v(xcore.xbit13.xsense.QB)={vdd}
++ v(xcore.xbit14.xsense.Q)={vdd} v(xcore.xbit14.xsense.QB)=0
++ v(xcore.xbit15.xsense.Q)=0 v(xcore.xbit15.xsense.QB)={vdd}
+
+* stimulus: reset pulse, load, then the clock stops for the standby window
+vclock SRC_CLK 0 pulse(0 {vdd} 20n 0.2n 0.2n 24.8n 50n)
+vclock_enable SRC_CLK_EN 0 pwl(0 {vdd} 1.2u {vdd} 1.202u 0)
+vreset SRC_RST_N 0 pwl(0 {vdd} 50n {vdd} 52n 0 250n 0 252n {vdd})
 vread SRC_RD 0 0
 vprogram SRC_PGM 0 0
 vaddr0 SRC_ADDR0 0 0
@@ -44,7 +63,7 @@ foreach side l r
     save v.xfuses.xlink_{$side}{$bit}.vsense#branch
   end
 end
-tran 2n 3u 0 5n
+tran 1n 2u 0 0.5n
 
 * read back
 let half = vecmax(v(VDD)) / 2
@@ -53,7 +72,7 @@ let bit_errors = 0
 let word = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran level find v(DOUT$bit) at=1.5u
+  meas tran level find v(DOUT$bit) at=1.15u
   let got = level gt half
   let word = word + got * weight
   let weight = weight * 2
@@ -74,7 +93,7 @@ let read_max = 0
 foreach side l r
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let current = abs(v.xfuses.xlink_{$side}{$bit}.vsense#branch)
-    meas tran peak max current from=0 to=1.5u
+    meas tran peak max current from=0 to=1.15u
     let read_max = read_max + (peak - read_max) * (peak gt read_max)
   end
 end
@@ -82,8 +101,8 @@ let read_max_ua = read_max * 1e6
 echo "read_max_ua = $&read_max_ua"
 
 * standby, clock stopped, both supplies
-meas tran idle_vdd avg vvdd#branch from=2.5u to=3u
-meas tran idle_vddh avg vvddh#branch from=2.5u to=3u
+meas tran idle_vdd avg vvdd#branch from=1.7u to=2u
+meas tran idle_vddh avg vvddh#branch from=1.7u to=2u
 let standby_vdd_na = -idle_vdd * 1e9
 let standby_vddh_na = -idle_vddh * 1e9
 let standby_na = standby_vdd_na + standby_vddh_na

@@ -6,13 +6,15 @@
 .option method=gear
 
 * supplies and package
-* The supplies ramp up in 200 ns, because the operating point of the whole
-* macro at full supply does not converge.
-vvdd VDD 0 pwl(0 0 200n {vdd})
-vvddh VDDH_PKG 0 pwl(0 0 200n {vddh})
+* The supplies are steady from time 0 and each deck presets the macro asleep
+* with .ic, because the operating point of the whole macro at full supply
+* with VDD_SW up does not converge, and a supply ramp is the subject of the
+* power-up bench alone.
+vvdd VDD 0 {vdd}
+vvddh VDDH_PKG 0 {vddh}
 rpackage VDDH_PKG VDDH_BOND 1
 lpackage VDDH_BOND VDDH 3n
-vdriver VDRV 0 pwl(0 0 200n {vdd})
+vdriver VDRV 0 {vdd}
 
 * pin drivers
 * The clock source runs freely and SRC_CLK_EN gates it, so a bench can stop CLK.

@@ -1,5 +1,4 @@
 power_gate block bench with the logic netlist
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/rtl/numelt_ctrl.sp
 .option method=gear reltol=1e-4
 

@@ -2,7 +2,6 @@ Numelt program path: fsource, 16 slices and 32 links through the package
 
 * Bit 3 left is written with one pulse at VDDH 3.0 V.
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/bit_slice.sp
 .include spice/numelt.sp
 .include tb/efuse_model.sp

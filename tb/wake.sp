@@ -1,6 +1,5 @@
 Numelt wake: power_gate and numelt_ctrl woken by reset, by RD and by PGM
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/rtl/numelt_ctrl.sp
 
 * Gear integration, because trapezoidal integration rings on the logic's

@@ -52,14 +52,23 @@ configuration `tb/macro.toml`) do not run through in ngspice. The cause was
 traced to the kit's PSP model, whose compiled Verilog-A has no Newton voltage
 limiting. At a switching event a Newton iteration can run away to NaN, and
 ngspice then restarts every shorter step from that NaN iterate, so the run ends
-with "timestep too small". The trace is in the Design failures document. CLK
-now reaches the logic through a gate in the always-on domain that opens only
-once VDD_SW is up, and the decks that run the logic use gear integration. With both, the
-testbench of power_gate and numelt_ctrl woken by reset, RD and PGM (`tb/wake.sp`)
-runs through at tt, ff and fs and still stops at ss and sf, and the whole-macro
-function testbench stops at 0.615 us at tt. Those rows, `function_typical`
-among them, stand in `signoff/pending` with every part not built yet, so the
-sign-off verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+with "timestep too small". The trace is in the Design failures document.
+
+CLK reaches the logic through a gate in the always-on domain that opens only
+once VDD_SW is up. The whole-macro testbenches start asleep from steady
+supplies with the macro's state preset by `.ic`, because the operating point
+with VDD_SW up does not converge and the supply ramp is the power-up bench's
+subject. They use gear integration, because trapezoidal integration rings on
+the logic's internal nodes, and a 0.5 ns step limit, because longer steps
+during the VDD_SW ramp of a wake let the Newton iteration run away. With these
+settings the function testbench wakes by PGM and opens the link of bit 3, then
+stops at 3.12 us of its 5 us at tt after 2594 CPU s (run
+`signoff sim tb/macro.toml function --corner tt`, about seven Newton iterations
+a time point). At that cost a run takes over an hour of CPU a corner, so the
+function testbench runs at the typical corner alone unless its `every_corner`
+parameter is set, and no whole-macro testbench is in CI yet. Those rows,
+`function_typical` among them, stand in `signoff/pending` with every part not
+built yet, so the sign-off verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
 CI runs the five program runs. The last `.ci/run` on a clean clone, limited to
 two cores, took 16 minutes, with 1904 s of ngspice time in all (the slowest run,
@@ -83,7 +92,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the logic, writes its transistor netlist and runs the function testbench at the typical corner (`CORNER=ss` and so on for others), which prints the word it wrote and the word it read. The testbench still stops early, as the results section says |
+| `make` | synthesises the logic, writes its transistor netlist and runs the function testbench at the typical corner (`CORNER=ss` and so on for others), which prints the word it wrote and the word it read. The testbench still stops before the reload, as the results section says |
 | `make test` | runs the project's script tests and then `signoff run` on every configuration in `signoff/`, and prints the pending list and each bench's run time |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`.
