@@ -2,8 +2,10 @@ Numelt function: program one bit from the pins and reload
 
 * The macro starts asleep after a load of the word 0xA5C3, with both links of
 * bit 3 intact and its latch at 0. PGM wakes it from an empty VDD_SW and
-* writes bit 3 to 1 (left link), the macro goes back to sleep, and RD wakes it
-* again, once VDD_SW has fallen, to reload 0xA5CB.
+* writes bit 3 to 1 (left link). RD then reloads 0xA5CB, 0.13 us after BUSY
+* has fallen, while VDD_SW is still up; the testbench prints VDD_SW at each
+* wake. DOUT is read once the reload has ended, and BUSY must be low and
+* VALID high at the end.
 
 .include build/rtl/numelt_ctrl.sp
 .include spice/bit_slice.sp
@@ -68,7 +70,7 @@ let supply = @vvdd[dc]
 let every = @vevery_corner[dc]
 let run_here = (abs(supply - 1.2) lt 1m) + (every gt 0.5)
 if run_here gt 0
-  save v(VDD) v(RST_N) v(PGM) v(RD) v(VALID) v(BUSY) v(FSOURCE) v(xfuses.xrail.RAIL15)
+  save v(VDD) v(RST_N) v(PGM) v(RD) v(VALID) v(BUSY) v(FSOURCE) v(xfuses.RAIL15)
   save v(xcore.LOAD) v(xcore.FS_EN) v(xcore.VDD_SW) vvddh#branch
   save v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(DOUT4) v(DOUT5) v(DOUT6) v(DOUT7)
   save v(DOUT8) v(DOUT9) v(DOUT10) v(DOUT11) v(DOUT12) v(DOUT13) v(DOUT14) v(DOUT15)
@@ -80,7 +82,10 @@ if run_here gt 0
       save v(xfuses.xlink_{$side}{$bit}.open) v.xfuses.xlink_{$side}{$bit}.vsense#branch
     end
   end
-  tran 1n 5u 0 0.5n
+  * Gear with a 0.3 ns step limit is the setting under which this testbench
+  * runs through at tt: with 0.5 ns it stops at a clock edge at 3.12 us, with
+  * 0.2 ns at 0.82 us, both with 'timestep too small'.
+  tran 1n 5.3u 0 0.3n
   rusage totaltime
 
   * word after the reload
@@ -90,7 +95,7 @@ if run_here gt 0
   let word = 0
   let weight = 1
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran level find v(DOUT$bit) at=4.95u
+    meas tran level find v(DOUT$bit) at=5.28u
     let got = level gt half
     let word = word + got * weight
     let weight = weight * 2
@@ -145,7 +150,7 @@ if run_here gt 0
 
   * FSOURCE at the far slice while reading
   let reading = v(xcore.LOAD) gt half
-  let fsource_read_mv = vecmax(abs(v(xfuses.xrail.RAIL15)) * reading) * 1e3
+  let fsource_read_mv = vecmax(abs(v(xfuses.RAIL15)) * reading) * 1e3
   echo "fsource_read_mv = $&fsource_read_mv"
 
   * lv devices: the clamp sources are the highest lv terminals
