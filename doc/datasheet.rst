@@ -97,6 +97,48 @@ Blocks
      - rtl/numelt_ctrl.sv
      - VDD_SW
 
+Whole macro at the typical corner
+---------------------------------
+
+The whole-macro testbenches simulate every block and the logic netlist as
+transistors, with 32 link models, the package on VDDH and a kit buffer on
+every input. Each run costs 27 to 84 CPU minutes, so only the function
+testbench is in CI, and only at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Testbench and run
+   * - Errors after PGM writes bit 3 and RD reloads 0xA5CB
+     - 0
+     - ``function``, ``signoff run signoff/numelt.toml``
+   * - FSOURCE at the far slice during the reload (mV)
+     - 10.5
+     - ``function``, same run
+   * - Largest current in an unselected link during the pulse (uA)
+     - 0.66
+     - ``function``, same run, VDDH 3.3 V
+   * - Highest clamp source voltage of any slice (V)
+     - 0.81
+     - ``function``, same run
+   * - Power-on load errors, 2 kohm and 1 kohm blown links
+     - 0 and 0
+     - ``load``, ``signoff sim tb/macro.toml load --corner tt``
+   * - Reset release to VALID (us)
+     - 0.573
+     - ``load``, same run
+   * - Largest link current during the load (uA)
+     - 58.6
+     - ``load``, same run
+   * - Standby with CLK stopped (nA)
+     - 8.67
+     - ``load``, same run
+   * - Test-read errors at 6 kohm (TR 01) and 16 kohm (TR 10)
+     - 0 and 0
+     - ``test_read``, ``signoff sim tb/macro.toml test_read --corner tt``
+
 Program
 -------
 
@@ -172,4 +214,7 @@ The logic, the StrongARM stages and the loads sit on VDD_SW behind an hv PMOS
 header that switches off after VALID. The block testbench of power_gate and the logic
 (``tb/power_gate_block.sp``) gives 0.07 nA at tt and 19 nA at ff, most of it
 the header. The fsource block testbench gives 1.6 nA at tt and 30.5 nA at ff,
-3.6 V. The whole-macro standby figure waits for the load testbench.
+3.6 V. The whole-macro load testbench gives 8.67 nA at tt, 1.09 nA from VDD
+and 7.57 nA from VDDH, averaged from 1.7 to 2 us with CLK stopped (run
+``signoff sim tb/macro.toml load --corner tt``). The ff figure of the whole
+macro is not run yet.

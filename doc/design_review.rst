@@ -108,17 +108,77 @@ netlists and in runs outside sign-off.
      - Every whole-macro transient that keeps numelt_ctrl stops with "timestep too small" near 0.16 us at tt. The Newton iteration diverges to NaN at a time point where the flip-flops of a half-powered VDD_SW domain are clocked, and ngspice cannot recover from it with the kit's compiled PSP model (the trace is under Design failures).
      - serious
      - CLK reaches the logic through a gate in power_gate's always-on domain that opens only with ready, and the benches that run the logic use gear integration.
-     - wake bench (power_gate and numelt_ctrl started asleep, then woken by reset, RD and PGM from a discharged VDD_SW), run by hand. ``function.errors`` at tt (row function_typical) is still open: the whole-macro function testbench, started asleep from steady supplies with gear and a 0.5 ns step limit, programs the link and then stops at 3.12 us of 5 us after 43 CPU minutes.
+     - wake bench (power_gate and numelt_ctrl started asleep, then woken by reset, RD and PGM from a discharged VDD_SW), run by hand. The whole-macro function testbench, started asleep from steady supplies with gear and a 0.3 ns step limit, runs through at tt in CI (row function_typical, 0 errors, about 84 CPU minutes), and the load and test-read testbenches ran through at tt by hand. The other corners are not run yet, and the power-up bench that ramps the supplies is not built.
      - partly
+   * - R11
+     - With no link current, FSOURCE is not returned to ground after a fast supply ramp or an FS_EN fall. The Miller current holds the pull-up near threshold, its sensor keeps reporting it on, and the interlock keeps the pull-down parked.
+     - serious
+     - Once the rise drive is off and the pull-up plateau is over, its gate is clamped hard to VDDH, and the pull-down turn-on does not wait on a sensor that the Miller current can hold.
+     - power-up testbench after ramps of 0.2 and 20 us, modes testbench after a pulse on an open link, safety_fsource.
+     - no
+   * - R12
+     - FS_LOW trips near 0.5 V, and LOAD rises one cycle later, so a load can start with FSOURCE far above 20 mV.
+     - serious
+     - FS_LOW asserts only with the pull-down fully on and FSOURCE within a few tens of mV of ground.
+     - modes testbench and safety_fsource at every corner.
+     - no
+   * - R13
+     - The VDD-good detector trips at 0.58 to 0.82 V, below 0.5 V at ss.
+     - serious
+     - A trip between 0.85 and 1.0 V at every corner, with hysteresis.
+     - fsource block testbench at five corners and the power-up testbench.
+     - no
    * - R14
      - One program run took over 38 CPU minutes at ss, and the function deck at five corners would take about 14 CPU hours.
      - serious
      - The program deck runs one pulse at VDDH 3.0 V only, the repeat pulse moves to the modes bench, and each deck saves only what it measures. CI prints each bench's run time and the total.
      - CI log and the README's CI time.
      - yes
+   * - R15
+     - The function testbench printed no safety_lv figure, and the testbenches named the kit by its absolute path.
+     - minor
+     - function prints the highest clamp source of any slice, and no testbench includes a kit file.
+     - ``function.lv_max_v`` in CI at tt. The list does not yet cover every lv terminal that can see VDDH or FSOURCE.
+     - partly
+   * - F1
+     - The testbench list needed far more CPU time than CI has on two cores.
+     - serious
+     - The function testbench runs at tt alone in CI, and the load and test-read testbenches run by hand.
+     - CI log, which prints each testbench run time and the total.
+     - yes
+   * - F2
+     - Once bit_pair is drawn, a testbench that instantiates bit_slice directly would still simulate the schematic.
+     - serious
+     - Every testbench that simulates slices instantiates bit_pair.
+     - the program and model testbenches through bit_pair.
+     - no
+   * - F3
+     - No testbench woke the macro by RD or PGM from a discharged VDD_SW.
+     - serious
+     - The function testbench wakes by PGM from a discharged VDD_SW and prints it (0.14 mV at tt). Its reload still starts with VDD_SW up.
+     - ``function.vdd_sw_at_program_mv`` and ``function.vdd_sw_at_read_mv``, and the wake testbench by hand.
+     - partly
    * - F4
      - The function testbench programs one of the 32 select paths, and no other testbench drives SEL through numelt.sp, so a swapped SEL or FN connection in the top netlist would pass and blow the wrong link.
      - serious
      - ``scripts/connections.tcl`` reads numelt.sp, the bit_slice ports and the logic netlist's port order, and checks each slice's SEL_L, SEL_R, FN_L, FN_R, DEF and DOUT against its bit.
      - ``tests/connections_test.tcl`` in ``make test``, with planted swaps of SEL, FN, DOUT and DEF, a missing and a duplicated slice, and a garbled netlist under ``tests/cases/``.
      - yes
+   * - F5
+     - SAFE_H during a pulse drops the program gate while the pull-up is on, so FSOURCE jumps about 1 V.
+     - minor
+     - SAFE_H ends a pulse through the same interlock as an FS_EN fall.
+     - power-up testbench with a VDD dip to 0.8 V in a pulse at fs and sf.
+     - no
+   * - F6
+     - The locked overlap row is held at VDDH 3.0 V only.
+     - minor
+     - The function testbench prints the overlap at each corner's own VDDH, held to 100 uA in a row of the project's own.
+     - that row.
+     - no
+   * - F7
+     - Two sequences were named only by review identifiers.
+     - minor
+     - A wake from a long sleep with arbitrary flip-flop states, and RD or PGM held high past the 20 us cap.
+     - Icarus testbench of the logic around the model.
+     - no

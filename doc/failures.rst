@@ -94,4 +94,7 @@ and the change that fixed it. The bench and corner name the run that showed it.
      - Open. A cure has to keep every Newton step of the kit's PSP model small at every switching event, at every corner, at a CPU cost that CI can carry. trtol of 1 and a 0.2 ns step limit do that on the small deck but cost three to four times gear's 400 s for 2 us. With gear and trtol of 1 the wake testbench ran through at sf (two strobes, one pulse, VDD_SW at 0.2 mV at the RD wake) in 1954 CPU s, against about 1150 s of wall time a corner for gear alone at tt, ff and fs.
    * - whole macro function testbench, started asleep from steady supplies, tt
      - Started asleep with the supplies steady, the function testbench still stopped with "timestep too small": at 0.27 us with gear and reltol 1e-4, and at 0.105 to 0.118 us, 15 ns after the PGM wake, with reltol 1e-3, chgtol 1e-12, trtol 20, KLU, a 1 ns or 0.5 ns step limit, or 1 fF from every node to ground. A debug build showed the failing point: gear had taken a 1 ns step while VDD_SW rose from 0.2 to 0.54 V, every logic node sat between 0.2 and 0.8 V, and the Newton iterations swung by 0.3 to 0.5 V until the solution turned to NaN. The package inductor played no part (runs without it stopped at the same point), and neither did itl4 (5 and 30 gave the same run). A 0.2 ns step limit passed the wake but stopped at 0.37 us with chgtol 1e-12 and at 0.82 us with default tolerances.
-     - Open. The whole-macro decks now start asleep from steady supplies with the state preset by .ic, which leaves the supply ramp to the power-up bench, and use gear with a 0.5 ns step limit. With that the function testbench woke by PGM, programmed bit 3 (the link opened at 2.95 us) and stopped at 3.12 us, on a clock edge, after 2594 CPU s, with about seven Newton iterations a time point. At that rate the 5 us testbench costs over an hour a corner, so it is not in CI.
+     - The whole-macro decks now start asleep from steady supplies with the state preset by .ic, which leaves the supply ramp to the power-up bench, and use gear. With a 0.5 ns step limit the function testbench woke by PGM, programmed bit 3 (the link opened at 2.95 us) and stopped at 3.12 us, on a clock edge, after 2594 CPU s, with about seven Newton iterations a time point. See the next entry for the step limit that ran through.
+   * - whole macro function testbench, step limit, tt
+     - The step limit decides whether the function testbench runs through, and not monotonically. With gear it stopped with "timestep too small" at 0.82 us with a 0.2 ns limit, at 1.92 us with 0.4 ns (1799 CPU s) and at 3.12 us with 0.5 ns, and ran through with 0.3 ns, twice (4591 CPU s for 5 us, and 5051 CPU s for the 5.3 us of the present testbench). With the 0.3 ns limit, reltol 1e-3 stopped at 0.35 us, and KLU made no progress past 0.12 us in 36 minutes.
+     - The function, load and test-read testbenches use gear with a 0.3 ns step limit, under which all three ran through at tt (load 1625 CPU s, test-read 2181 CPU s). The function testbench is in CI at tt alone. The first version read DOUT at 4.95 us, before its reload had ended and BUSY had fallen, and now reads it at 5.28 us.

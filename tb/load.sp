@@ -63,7 +63,9 @@ foreach side l r
     save v.xfuses.xlink_{$side}{$bit}.vsense#branch
   end
 end
-tran 1n 2u 0 0.5n
+* Gear with a 0.3 ns step limit, the setting under which the function
+* testbench runs through at tt.
+tran 1n 2u 0 0.3n
 
 * read back
 let half = vecmax(v(VDD)) / 2

@@ -56,7 +56,9 @@ set num_threads=1
 save v(VDD) v(RST_N) v(VALID) v(BUSY) v(xcore.LOAD) v(FSOURCE)
 save v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(DOUT4) v(DOUT5) v(DOUT6) v(DOUT7)
 save v(DOUT8) v(DOUT9) v(DOUT10) v(DOUT11) v(DOUT12) v(DOUT13) v(DOUT14) v(DOUT15)
-tran 1n 2u 0 0.5n
+* Gear with a 0.3 ns step limit, the setting under which the function
+* testbench runs through at tt.
+tran 1n 2u 0 0.3n
 let half = vecmax(v(VDD)) / 2
 
 * reference in place of the right half: 1 is a left link above 10 kohm

@@ -29,10 +29,10 @@ bits once, latches them on DOUT and switches its read path and logic off.
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet) and from the sign-off
-run `signoff run signoff/numelt.toml`, testbench `program`, which writes bit 3
-with one pulse at VDDH 3.0 V. The full table that a run writes is
-`build/signoff/numelt/spec/table.md`.
+Figures come from the schematic (no block is drawn yet). The program rows are
+from the sign-off run `signoff run signoff/numelt.toml`, testbench `program`,
+which writes bit 3 with one pulse at VDDH 3.0 V. The full table that a run
+writes is `build/signoff/numelt/spec/table.md`.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -41,42 +41,54 @@ with one pulse at VDDH 3.0 V. The full table that a run writes is
 | program_peak | at most 1.3 | 1.002 | 1.002 | 1.002 | 1.002 | 1.002 |
 | program_overlap | at most 100 uA | 0.154 | 0.00232 | 1.78 | 0.0114 | 0.868 |
 
-The unselected-link figure of the same runs (largest current in any other link
-over the pulse, VDDH 3.0 V) is 0.451 to 0.789 uA. The locked row on it,
-safety_unselected, is judged at each corner's own VDDH by the function
-testbench and is still open.
+The whole-macro rows have figures at tt only. The function testbench
+(`tb/function.sp`) starts the macro asleep, writes bit 3 by PGM and reloads
+the word by RD. It is part of the same sign-off run, at tt alone, because one
+run costs about 84 CPU minutes. The load and test-read testbenches
+(`tb/load.sp`, `tb/test_read.sp`) cost 27 and 36 CPU minutes a corner and were
+run by hand with `signoff sim tb/macro.toml load --corner tt` and
+`signoff sim tb/macro.toml test_read --corner tt`.
 
-The load, test-read and function rows have no figures yet, because the
-whole-macro testbenches (`tb/function.sp`, `tb/load.sp`, `tb/test_read.sp`,
-configuration `tb/macro.toml`) do not run through in ngspice. The cause was
-traced to the kit's PSP model, whose compiled Verilog-A has no Newton voltage
-limiting. At a switching event a Newton iteration can run away to NaN, and
-ngspice then restarts every shorter step from that NaN iterate, so the run ends
-with "timestep too small". The trace is in the Design failures document.
+| Row | Limit | tt | Testbench |
+|---|---|---|---|
+| function_typical, function | 0 errors | 0 | function |
+| safety_fsource | at most 20 mV | 10.5 | function |
+| safety_unselected | at most 1 uA | 0.658 | function |
+| safety_lv | at most 1.45 V | 0.808 | function |
+| load | 0 errors | 0 | load |
+| load_current | at most 100 uA | 58.6 | load |
+| load_time | at most 1 us | 0.573 | load |
+| standby_typical | at most 40 nA | 8.67 | load |
+| read_1k (stretch) | 0 errors | 0 | load, 1 kohm links |
+| test_read_6k | 0 errors | 0 | test_read |
+| test_read_16k | 0 errors | 0 | test_read |
 
-CLK reaches the logic through a gate in the always-on domain that opens only
-once VDD_SW is up. The whole-macro testbenches start asleep from steady
-supplies with the macro's state preset by `.ic`, because the operating point
-with VDD_SW up does not converge and the supply ramp is the power-up bench's
-subject. They use gear integration, because trapezoidal integration rings on
-the logic's internal nodes, and a 0.5 ns step limit, because longer steps
-during the VDD_SW ramp of a wake let the Newton iteration run away. With these
-settings the function testbench wakes by PGM and opens the link of bit 3, then
-stops at 3.12 us of its 5 us at tt after 2594 CPU s (run
-`signoff sim tb/macro.toml function --corner tt`, about seven Newton iterations
-a time point). At that cost a run takes over an hour of CPU a corner, so the
-function testbench runs at the typical corner alone unless its `every_corner`
-parameter is set, and no whole-macro testbench is in CI yet. Those rows,
-`function_typical` among them, stand in `signoff/pending` with every part not
-built yet, so the sign-off verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+The unselected-link figure of the program runs (VDDH 3.0 V) is 0.451 to
+0.789 uA over the five corners. Every row stays open in `signoff/pending` until
+it is met at all five corners (and, for load_mismatch, in ten mismatch
+samples), so the sign-off verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
-CI runs the five program runs. The last `.ci/run` on a clean clone, limited to
-two cores, took 16 minutes, with 1904 s of ngspice time in all (the slowest run,
-ss, 964 s).
+The whole-macro testbenches start asleep from steady supplies, with the
+macro's state preset by `.ic`, because the operating point with VDD_SW up does
+not converge and the supply ramp is the power-up testbench's subject. They use
+gear integration with a 0.3 ns step limit. The kit's PSP model is compiled
+Verilog-A with no Newton voltage limiting, and at a switching event a Newton
+iteration can run away to NaN, after which ngspice cannot recover and stops
+with "timestep too small". At tt the function testbench stopped at 0.82 us with
+a 0.2 ns limit, at 1.92 us with 0.4 ns and at 3.12 us with 0.5 ns (the 0.2 and
+0.5 ns runs with an earlier version that ended at 5 us), and ran through with
+0.3 ns. Which settings run through is therefore a matter of
+where the time points fall, not of a margin, and a change to any block can
+move it. The trace is in the Design failures document.
+
+CI runs the function testbench at tt and the five program runs, about 116 CPU
+minutes of ngspice time by the runs above, within the 200 CPU minutes that CI
+may use. On two cores the function run sets the wall time, so it is the first
+testbench of the configuration.
 
 The blocks were also simulated alone in their own testbenches. Those runs are
 not part of sign-off, and their figures, with the corners at which they were
-run, are in `doc/datasheet.rst`.
+run, are in the Numelt datasheet.
 
 
 ## Using it
@@ -92,7 +104,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the logic, writes its transistor netlist and runs the function testbench at the typical corner (`CORNER=ss` and so on for others), which prints the word it wrote and the word it read. The testbench still stops before the reload, as the results section says |
+| `make` | synthesises the logic, writes its transistor netlist and runs the function testbench at the typical corner (`CORNER=ss` and so on for others), which prints the word it wrote and the word it read (about 84 CPU minutes at tt) |
 | `make test` | runs the project's script tests and then `signoff run` on every configuration in `signoff/`, and prints the pending list and each bench's run time |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`.
