@@ -216,5 +216,6 @@ header that switches off after VALID. The block testbench of power_gate and the 
 the header. The fsource block testbench gives 1.6 nA at tt and 30.5 nA at ff,
 3.6 V. The whole-macro load testbench gives 8.67 nA at tt, 1.09 nA from VDD
 and 7.57 nA from VDDH, averaged from 1.7 to 2 us with CLK stopped (run
-``signoff sim tb/macro.toml load --corner tt``). The ff figure of the whole
-macro is not run yet.
+``signoff sim tb/macro.toml load --corner tt``). At ff, 85 C it gives
+112.6 nA, 76.4 nA from VDD and 36.1 nA from VDDH (run
+``signoff sim tb/macro.toml load --corner ff``).

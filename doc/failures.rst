@@ -98,3 +98,6 @@ and the change that fixed it. The bench and corner name the run that showed it.
    * - whole macro function testbench, step limit, tt
      - The step limit decides whether the function testbench runs through, and not monotonically. With gear it stopped with "timestep too small" at 0.82 us with a 0.2 ns limit, at 1.92 us with 0.4 ns (1799 CPU s) and at 3.12 us with 0.5 ns, and ran through with 0.3 ns, twice (4591 CPU s for 5 us, and 5051 CPU s for the 5.3 us of the present testbench). With the 0.3 ns limit, reltol 1e-3 stopped at 0.35 us, and KLU made no progress past 0.12 us in 36 minutes.
      - The function, load and test-read testbenches use gear with a 0.3 ns step limit, under which all three ran through at tt (load 1625 CPU s, test-read 2181 CPU s). The function testbench is in CI at tt alone. The first version read DOUT at 4.95 us, before its reload had ended and BUSY had fallen, and now reads it at 5.28 us.
+   * - whole macro function and load testbenches, ss
+     - At ss, -40 C, 1.08 V the function testbench simulated 0.15 us in its first 51 CPU minutes and had not finished after 100, and the load testbench had not finished after 45, against 1625 CPU s for the whole load testbench at tt and about 1280 s at ff.
+     - Open. The cause of the slow start from the asleep state at ss is not found yet.

@@ -81,10 +81,18 @@ a 0.2 ns limit, at 1.92 us with 0.4 ns and at 3.12 us with 0.5 ns (the 0.2 and
 where the time points fall, not of a margin, and a change to any block can
 move it. The trace is in the Design failures document.
 
-CI runs the function testbench at tt and the five program runs, about 116 CPU
-minutes of ngspice time by the runs above, within the 200 CPU minutes that CI
-may use. On two cores the function run sets the wall time, so it is the first
-testbench of the configuration.
+CI runs the function testbench at tt and the five program runs. On two cores
+the function run sets the wall time, so it is the first testbench of the
+configuration. The last `.ci/run` on a clean clone, limited to two cores, took
+84 minutes, with 6887 s of ngspice time in all (function 5084 s, of which
+the run at tt took nearly all, and program 1803 s), within the 200 CPU minutes
+that CI may use.
+
+At the other corners the whole-macro testbenches are much slower. Run by hand,
+the function testbench at ss had not finished after 100 CPU minutes, and the
+load testbench at ss not after 45. The load testbench at ff ran through in
+about 21 CPU minutes with 0 bit errors, 77.4 uA of load current, a load time
+of 0.572 us and 112.6 nA of standby (`signoff sim tb/macro.toml load --corner ff`).
 
 The blocks were also simulated alone in their own testbenches. Those runs are
 not part of sign-off, and their figures, with the corners at which they were
