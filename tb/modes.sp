@@ -168,8 +168,9 @@ foreach link l0 r0 l1 r1
 end
 
 * run
-* The 0.5 ns step limit is needed: with 5 ns the run stops with 'timestep too
-* small' as the link current of the first pulse passes 12 mA.
+* Limit the step to 0.5 ns. With 5 ns the run stops with 'timestep too small'
+* at tt as the first pulse rises. At sf it still stops, at 0.27 us with 0.5 ns
+* and at 1.07 us with 0.3 ns.
 echo "modes: transient to 6 us"
 tran 1n 6u 0 0.5n
 rusage totaltime
