@@ -22,8 +22,8 @@ that bench exists in this tree and runs ("deck only" means that the testbench is
      - A read at ff, 85 C draws current in both halves of all 16 bits, 32 currents of up to 80 uA. A 15 ohm pull-down and 5 ohm of rail then lift FSOURCE to 40 to 50 mV against 20 mV.
      - serious
      - The read current comes from a kit-resistor-referenced mirror capped near 50 uA, and the pull-down with the rail stays under 6 ohm, so 1.6 mA gives about 10 mV.
-     - ``function.fsource_read_mv`` at the far slice while LOAD is high, every corner (row safety_fsource).
-     - deck only
+     - ``function.fsource_read_mv`` at the far slice while LOAD is high, every corner (row safety_fsource). Run in CI at tt alone.
+     - partly
    * - R2
      - A load at ss, -40 C with 10 uA a half gives only 20 mV for a 2 kohm link, and at sf, -40 C fast PMOS loads saturate slow clamps, so the PMOS-input latch decides on its offset.
      - serious
@@ -34,8 +34,8 @@ that bench exists in this tree and runs ("deck only" means that the testbench is
      - Standby at ff, 85 C is 0.7 to 1.5 uA against 400 nA, because lv leakage there is about 45 times that at tt, 27 C.
      - serious
      - The logic, the StrongARM stages and the loads sit on VDD_SW behind an hv PMOS header that opens after VALID. DOUT and VALID stay in small latches on VDD, and RST_N, RD or PGM wakes the logic.
-     - load bench standby window at tt and ff, per supply (rows standby_typical, standby_hot).
-     - deck only
+     - load bench standby window at tt and ff, per supply (rows standby_typical, standby_hot). Run by hand at tt and ff.
+     - partly
    * - R4
      - At fs, 85 C, 3.0 V the pull-up gate must first fall through its threshold under the same current limit, which pushes 15 mA to 0.54 to 0.63 us after the strobe.
      - serious
@@ -52,13 +52,13 @@ that bench exists in this tree and runs ("deck only" means that the testbench is
      - With VDDH at 3.6 V and VDD ramping, lv flip-flops come up at random, and if FS_EN and one SEL come up high a link opens after 2 us.
      - serious
      - A VDD-good detector on VDDH drives SAFE_H, which forces every level shifter to its safe output. RST_N clears FS_EN at once, and PGM is accepted only with VALID high.
-     - powerup bench at every corner with the logic preset to program (rows powerup_link, powerup_opened, powerup_fsource).
-     - no
+     - powerup testbench at every corner with VDDH at 3.6 V and FS_EN, ARM and one SEL preset high, after VDD ramps of 0.2 and 20 us (rows powerup_link, powerup_opened, powerup_fsource, powerup_fsource_vddh, powerup_fsource_settle, powerup_vdd_good, powerup_safe_hold). No link opens and FSOURCE stays under 1 mV, but the 0.2 us VDDH ramp puts up to 3.5 uA into the links.
+     - yes
    * - R7
      - A reset in a pulse, or RD just after PGM falls, strobes the sense amplifiers while FSOURCE is still 0.9 to 2.6 V, so all bits resolve on offset with VALID high.
      - serious
      - FS_LOW gates LOAD and SAE and the release of SEL and BUSY. RST_N drops FS_EN at once and SEL only after FS_LOW. RD and PGM are ignored while BUSY.
-     - modes bench at fs and sf (row modes), and the same sequences in the Icarus testbench of the logic.
+     - modes testbench at fs and sf (rows modes, modes_fsource_load, modes_fsource_settle, modes_unselected), run by hand because one run costs about 50 CPU minutes. At fs it gives 0 errors, and at sf it does not yet run through. The same sequences in the Icarus testbench of the logic are not built yet.
      - partly
    * - R8
      - VDDH at 3.6 V on a program NMOS of L 0.45 um exceeds the kit's 3.3 V rating for hv gates.
@@ -88,8 +88,8 @@ that bench exists in this tree and runs ("deck only" means that the testbench is
      - The Miller capacitor limits the rate of FSOURCE minus the gate voltage. A repeat pulse on a link that opened only partly keeps the gate near threshold, so FSOURCE moves about twice as fast as with an intact link and an unselected node passes 1.8 uA.
      - serious
      - The slope limit is set for the open-link case, with a pull-up large enough that the intact case needs little overdrive.
-     - a repeat pulse on a blown link in the modes bench, inside the unselected-link figure at every corner. The program bench now runs one pulse only.
-     - no
+     - a pulse on an open link in the modes testbench, inside its unselected-link figure (1.23 uA at fs). The program testbench runs one pulse only.
+     - partly
 
 A review of the first cut found the cases below. They were worked on the
 netlists and in runs outside sign-off.
@@ -108,26 +108,26 @@ netlists and in runs outside sign-off.
      - Every whole-macro transient that keeps numelt_ctrl stops with "timestep too small" near 0.16 us at tt. The Newton iteration diverges to NaN at a time point where the flip-flops of a half-powered VDD_SW domain are clocked, and ngspice cannot recover from it with the kit's compiled PSP model (the trace is under Design failures).
      - serious
      - CLK reaches the logic through a gate in power_gate's always-on domain that opens only with ready, and the benches that run the logic use gear integration.
-     - wake bench (power_gate and numelt_ctrl started asleep, then woken by reset, RD and PGM from a discharged VDD_SW), run by hand. The whole-macro function testbench, started asleep from steady supplies with gear and a 0.3 ns step limit, runs through at tt in CI (row function_typical, 0 errors, about 84 CPU minutes), and the load and test-read testbenches ran through at tt by hand. The other corners are not run yet, and the power-up bench that ramps the supplies is not built.
+     - wake bench (power_gate and numelt_ctrl started asleep, then woken by reset, RD and PGM from a discharged VDD_SW), run by hand. The whole-macro function testbench, started asleep from steady supplies with gear and a 0.3 ns step limit, runs through at tt in CI (row function_typical, 0 errors, about 92 CPU minutes), and the load and test-read testbenches ran through at tt by hand. The other corners are not run yet. The power-up testbench ramps the supplies of fsource and one bit pair without the logic.
      - partly
    * - R11
      - With no link current, FSOURCE is not returned to ground after a fast supply ramp or an FS_EN fall. The Miller current holds the pull-up near threshold, its sensor keeps reporting it on, and the interlock keeps the pull-down parked.
      - serious
      - Once the rise drive is off and the pull-up plateau is over, its gate is clamped hard to VDDH, and the pull-down turn-on does not wait on a sensor that the Miller current can hold.
-     - power-up testbench after ramps of 0.2 and 20 us, modes testbench after a pulse on an open link, safety_fsource.
-     - no
+     - power-up testbench after ramps of 0.2 and 20 us, modes testbench after a pulse on an open link, safety_fsource. The fix is not in yet. In the power-up testbench SAFE_H holds the pulse off, so the FS_EN fall there is not a test of it, and at fs the modes testbench settled in 0.79 us.
+     - partly
    * - R12
      - FS_LOW trips near 0.5 V, and LOAD rises one cycle later, so a load can start with FSOURCE far above 20 mV.
      - serious
      - FS_LOW asserts only with the pull-down fully on and FSOURCE within a few tens of mV of ground.
-     - modes testbench and safety_fsource at every corner.
-     - no
+     - modes testbench (row modes_fsource_load, 50.4 mV at fs after a reset in a pulse) and safety_fsource at every corner. The fix is not in yet.
+     - partly
    * - R13
      - The VDD-good detector trips at 0.58 to 0.82 V, below 0.5 V at ss.
      - serious
      - A trip between 0.85 and 1.0 V at every corner, with hysteresis.
-     - fsource block testbench at five corners and the power-up testbench.
-     - no
+     - fsource block testbench at five corners and the power-up testbench (rows powerup_vdd_good and powerup_safe_hold, which show SAFE_H held 7 to over 300 us after VDD is up). The fix is not in yet.
+     - partly
    * - R14
      - One program run took over 38 CPU minutes at ss, and the function deck at five corners would take about 14 CPU hours.
      - serious
@@ -137,9 +137,9 @@ netlists and in runs outside sign-off.
    * - R15
      - The function testbench printed no safety_lv figure, and the testbenches named the kit by its absolute path.
      - minor
-     - function prints the highest clamp source of any slice, and no testbench includes a kit file.
-     - ``function.lv_max_v`` in CI at tt. The list does not yet cover every lv terminal that can see VDDH or FSOURCE.
-     - partly
+     - function prints the highest voltage on the lv terminals that an hv device can lift (clamp sources with their isolation switches, the reference clamp source, the sense inputs and the FSOURCE-low sense node), and no testbench includes a kit file.
+     - ``function.lv_max_v`` in CI at tt (1.225 V, row safety_lv).
+     - yes
    * - F1
      - The testbench list needed far more CPU time than CI has on two cores.
      - serious
@@ -155,9 +155,9 @@ netlists and in runs outside sign-off.
    * - F3
      - No testbench woke the macro by RD or PGM from a discharged VDD_SW.
      - serious
-     - The function testbench wakes by PGM from a discharged VDD_SW and prints it (0.14 mV at tt). Its reload still starts with VDD_SW up.
-     - ``function.vdd_sw_at_program_mv`` and ``function.vdd_sw_at_read_mv``, and the wake testbench by hand.
-     - partly
+     - The function testbench wakes by PGM from a discharged VDD_SW and reloads by RD once the macro has slept again, and prints VDD_SW at both wakes.
+     - rows wake_program and wake_read (0.139 and 0.353 mV at tt in CI), and the wake testbench of power_gate and numelt_ctrl, run by hand at tt (0 errors, 0.27 mV at the RD wake and 0.93 mV at the PGM wake).
+     - yes
    * - F4
      - The function testbench programs one of the 32 select paths, and no other testbench drives SEL through numelt.sp, so a swapped SEL or FN connection in the top netlist would pass and blow the wrong link.
      - serious
@@ -168,14 +168,14 @@ netlists and in runs outside sign-off.
      - SAFE_H during a pulse drops the program gate while the pull-up is on, so FSOURCE jumps about 1 V.
      - minor
      - SAFE_H ends a pulse through the same interlock as an FS_EN fall.
-     - power-up testbench with a VDD dip to 0.8 V in a pulse at fs and sf.
-     - no
+     - brownout testbench with a VDD dip to 0.8 V in a pulse at fs and sf (rows brownout_unselected, brownout_overlap). The dip does not raise SAFE_H with the present detector, so the case is not reached yet, and the fix is not in.
+     - partly
    * - F6
      - The locked overlap row is held at VDDH 3.0 V only.
      - minor
      - The function testbench prints the overlap at each corner's own VDDH, held to 100 uA in a row of the project's own.
-     - that row.
-     - no
+     - row overlap_own_vddh (0.407 uA at tt in CI).
+     - yes
    * - F7
      - Two sequences were named only by review identifiers.
      - minor

@@ -101,3 +101,27 @@ and the change that fixed it. The bench and corner name the run that showed it.
    * - whole macro function and load testbenches, ss
      - At ss, -40 C, 1.08 V the function testbench simulated 0.15 us in its first 51 CPU minutes and had not finished after 100, and the load testbench had not finished after 45, against 1625 CPU s for the whole load testbench at tt and about 1280 s at ff.
      - Open. The cause of the slow start from the asleep state at ss is not found yet.
+   * - fsource, powerup testbench, every corner
+     - Once VDD is up, the VDD-good detector's sense node is pulled down by only a few nA against its start capacitor, so SAFE_H stays high 7.3 us (ff) to over 300 us (ss, sf) and releases only at full VDD.
+     - Open. The detector is being redesigned to trip between 0.85 and 1.0 V with hysteresis and no hold.
+   * - fsource, powerup testbench, every corner
+     - A 0.2 us VDDH ramp lifts FSOURCE to about 2.4 V while VDD is still 0, and the fuse nodes pass 2.5 to 3.5 uA through the unselected links. FSOURCE is back under 20 mV well within 1 us of VDDH reaching 3.0 V.
+     - Open. The 20 us ramp gives 0.24 to 0.38 uA.
+   * - powerup testbench, tt
+     - The SAFE_H release after the 20 us ramp stopped with "timestep too small" at the package node.
+     - The testbench sets rshunt to 1e12, which adds 1 pA per volt on each node. A 5 ns or 100 ns step limit also ran through.
+   * - powerup testbench, ss
+     - The VDDH ramp lifts the output of the unpowered FS_EN buffer above 0.4 V, which the first FS_EN-fall measure took for the fall.
+     - The measure looks for the FS_EN fall only after VDD starts to rise.
+   * - fsource, brownout testbench, tt, fs and sf
+     - A 2 us VDD dip to 0.8 V in a pulse never raises SAFE_H, so the pulse carries on and the link opens in the dip. Ending that pulse on the opened link then bounces FSOURCE between 0.1 and 2.1 V, with 11 to 15 uA in an unselected link and 118 to 210 uA of overlap.
+     - Open. It is the missing FSOURCE return without link current (design review R11 and S3), and the dip case of SAFE_H waits for the new detector.
+   * - modes testbench, tt, 5 ns step limit
+     - The run stopped with "timestep too small" at the package node at 1.37 us, as FSOURCE rose in the first pulse.
+     - A 0.5 ns step limit, under which the testbench runs through at fs (a 0.3 ns run gave the same figures within 0.5 %).
+   * - modes testbench, sf
+     - With a 0.5 ns step limit the run stopped with "timestep too small" at 0.27 us, in the first wake, and with 0.3 ns at 1.07 us, 0.15 us after FS_EN rose (13.5 CPU minutes). A run with KLU and 0.5 ns passed 1.07 us but was ended unfinished after 31 CPU minutes.
+     - Open. At sf SAFE_H starts at 3.6 V from the operating point, and presetting the VDD-good detector with .ic is the next thing to try.
+   * - fsource, modes testbench, fs
+     - After a reset in a pulse, FSOURCE was 50.4 mV at the LOAD rise, because FS_LOW trips near 0.5 V and LOAD follows a cycle later. An unselected link passed 1.23 uA.
+     - Open. FS_LOW must assert only with FSOURCE within a few tens of mV of ground (design review R12).

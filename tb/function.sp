@@ -2,10 +2,10 @@ Numelt function: program one bit from the pins and reload
 
 * The macro starts asleep after a load of the word 0xA5C3, with both links of
 * bit 3 intact and its latch at 0. PGM wakes it from an empty VDD_SW and
-* writes bit 3 to 1 (left link). RD then reloads 0xA5CB, 0.13 us after BUSY
-* has fallen, while VDD_SW is still up; the testbench prints VDD_SW at each
-* wake. DOUT is read once the reload has ended, and BUSY must be low and
-* VALID high at the end.
+* writes bit 3 to 1 (left link). RD then reloads 0xA5CB about 0.6 us after
+* BUSY has fallen, once the macro has gone back to sleep and VDD_SW has
+* drained; the testbench prints VDD_SW at each wake. DOUT is read once the
+* reload has ended, and BUSY must be low and VALID high at the end.
 
 .include build/rtl/numelt_ctrl.sp
 .include spice/bit_slice.sp
@@ -47,7 +47,7 @@ vclock SRC_CLK 0 pulse(0 {vdd} 20n 0.2n 0.2n 24.8n 50n)
 vclock_enable SRC_CLK_EN 0 {vdd}
 vreset SRC_RST_N 0 {vdd}
 vprogram SRC_PGM 0 pwl(0 0 100n 0 102n {vdd} 3.3u {vdd} 3.302u 0)
-vread SRC_RD 0 pwl(0 0 4.4u 0 4.402u {vdd} 4.5u {vdd} 4.502u 0)
+vread SRC_RD 0 pwl(0 0 4.9u 0 4.902u {vdd} 5u {vdd} 5.002u 0)
 vaddr0 SRC_ADDR0 0 {vdd}
 vaddr1 SRC_ADDR1 0 {vdd}
 vaddr2 SRC_ADDR2 0 0
@@ -74,8 +74,11 @@ if run_here gt 0
   save v(xcore.LOAD) v(xcore.FS_EN) v(xcore.VDD_SW) vvddh#branch
   save v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(DOUT4) v(DOUT5) v(DOUT6) v(DOUT7)
   save v(DOUT8) v(DOUT9) v(DOUT10) v(DOUT11) v(DOUT12) v(DOUT13) v(DOUT14) v(DOUT15)
+  save v(xcore.xfsource.low_sense)
+  save @n.xcore.xfsource.xpullup.nsg13_hv_pmos[ids] @n.xcore.xfsource.xpulldown.nsg13_hv_nmos[ids]
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xcore.xbit{$bit}.CL_L) v(xcore.xbit{$bit}.CL_R)
+    save v(xcore.xbit{$bit}.CL_L) v(xcore.xbit{$bit}.CL_R) v(xcore.xbit{$bit}.xload.CL_REF)
+    save v(xcore.xbit{$bit}.BL_L) v(xcore.xbit{$bit}.BL_R)
   end
   foreach side l r
     foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -85,7 +88,7 @@ if run_here gt 0
   * Gear with a 0.3 ns step limit is the setting under which this testbench
   * runs through at tt: with 0.5 ns it stops at a clock edge at 3.12 us, with
   * 0.2 ns at 0.82 us, both with 'timestep too small'.
-  tran 1n 5.3u 0 0.3n
+  tran 1n 5.8u 0 0.3n
   rusage totaltime
 
   * word after the reload
@@ -95,7 +98,7 @@ if run_here gt 0
   let word = 0
   let weight = 1
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran level find v(DOUT$bit) at=5.28u
+    meas tran level find v(DOUT$bit) at=5.78u
     let got = level gt half
     let word = word + got * weight
     let weight = weight * 2
@@ -153,15 +156,24 @@ if run_here gt 0
   let fsource_read_mv = vecmax(abs(v(xfuses.RAIL15)) * reading) * 1e3
   echo "fsource_read_mv = $&fsource_read_mv"
 
-  * lv devices: the clamp sources are the highest lv terminals
-  let lv_max = 0
+  * lv terminals that an hv device can lift
+  * These are the clamp sources and the isolation switches on them, the
+  * reference clamp source, the sense inputs and the FSOURCE-low sense node.
+  let lv_max = vecmax(abs(v(xcore.xfsource.low_sense)))
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let level = vecmax(v(xcore.xbit{$bit}.CL_L))
-    let lv_max = lv_max + (level - lv_max) * (level gt lv_max)
-    let level = vecmax(v(xcore.xbit{$bit}.CL_R))
-    let lv_max = lv_max + (level - lv_max) * (level gt lv_max)
+    foreach node CL_L CL_R xload.CL_REF BL_L BL_R
+      let level = vecmax(abs(v(xcore.xbit{$bit}.{$node})))
+      let lv_max = lv_max + (level - lv_max) * (level gt lv_max)
+    end
   end
   echo "lv_max_v = $&lv_max"
+
+  * pull-up and pull-down conducting together, at this corner's VDDH
+  let pullup = abs(@n.xcore.xfsource.xpullup.nsg13_hv_pmos[ids])
+  let pulldown = abs(@n.xcore.xfsource.xpulldown.nsg13_hv_nmos[ids])
+  let both = pullup + (pulldown - pullup) * (pulldown lt pullup)
+  let overlap_ua = vecmax(both) * 1e6
+  echo "overlap_ua = $&overlap_ua"
 else
   echo "function testbench not run at VDD $&supply, see the every_corner parameter"
 end

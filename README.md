@@ -44,7 +44,7 @@ writes is `build/signoff/numelt/spec/table.md`.
 The whole-macro rows have figures at tt only. The function testbench
 (`tb/function.sp`) starts the macro asleep, writes bit 3 by PGM and reloads
 the word by RD. It is part of the same sign-off run, at tt alone, because one
-run costs about 84 CPU minutes. The load and test-read testbenches
+run costs about 92 CPU minutes. The load and test-read testbenches
 (`tb/load.sp`, `tb/test_read.sp`) cost 27 and 36 CPU minutes a corner and were
 run by hand with `signoff sim tb/macro.toml load --corner tt` and
 `signoff sim tb/macro.toml test_read --corner tt`.
@@ -52,9 +52,12 @@ run by hand with `signoff sim tb/macro.toml load --corner tt` and
 | Row | Limit | tt | Testbench |
 |---|---|---|---|
 | function_typical, function | 0 errors | 0 | function |
-| safety_fsource | at most 20 mV | 10.5 | function |
+| safety_fsource | at most 20 mV | 9.56 | function |
 | safety_unselected | at most 1 uA | 0.658 | function |
-| safety_lv | at most 1.45 V | 0.808 | function |
+| safety_lv | at most 1.45 V | 1.225 | function |
+| wake_program (own) | at most 100 mV | 0.139 | function |
+| wake_read (own) | at most 100 mV | 0.353 | function |
+| overlap_own_vddh (own) | at most 100 uA | 0.407 | function, VDDH 3.3 V |
 | load | 0 errors | 0 | load |
 | load_current | at most 100 uA | 58.6 | load |
 | load_time | at most 1 us | 0.573 | load |
@@ -62,6 +65,44 @@ run by hand with `signoff sim tb/macro.toml load --corner tt` and
 | read_1k (stretch) | 0 errors | 0 | load, 1 kohm links |
 | test_read_6k | 0 errors | 0 | test_read |
 | test_read_16k | 0 errors | 0 | test_read |
+
+The power-up and brown-out testbenches simulate fsource and one bit pair
+with their four links, without the logic, whose outputs are preset high. The
+power-up testbench (`tb/powerup.sp`) raises VDDH to 3.6 V first and then VDD,
+with ramps of 0.2 and 20 us, and runs in sign-off at every corner. The
+brown-out testbench (`tb/brownout.sp`) dips VDD to 0.8 V for 2 us in a
+program pulse and runs at fs and sf. Their figures below are from
+`signoff sim signoff/numelt.toml powerup --corner CORNER` and the same for
+brownout, on the schematic. The rows are the project's own.
+
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| powerup_link | at most 1 uA | 2.93 | 3.33 | 2.57 | 3.53 | 2.49 |
+| powerup_opened | 0 links | 0 | 0 | 0 | 0 | 0 |
+| powerup_fsource | at most 20 mV | 0.012 | 0.013 | 0.011 | 0.011 | 0.023 |
+| powerup_fsource_vddh | at most 20 mV | 0.048 | 0.047 | 0.050 | 0.042 | 0.101 |
+| powerup_fsource_settle | at most 1 us | 0 | 0 | 0 | 0 | 0 |
+| powerup_vdd_good | 0.85 to 1.0 V | 1.2 | not released | 1.32 | not released | 1.08 |
+| powerup_safe_hold | at most 1 us | 94 | over 300 | 7.3 | over 300 | 40.6 |
+| brownout_unselected | at most 1 uA | | | | 14.5 | 11.3 |
+| brownout_overlap | at most 100 uA | | | | 210 | 118 |
+
+The VDD-good detector holds SAFE_H for microseconds after VDD is up, so in
+the power-up testbench no pulse starts and the FSOURCE settle figure does not
+exercise an FS_EN fall with current flowing. The 0.2 us VDDH ramp lifts
+FSOURCE to about 2.4 V while VDD is still 0, which puts up to 3.5 uA into
+the links. In the brown-out testbench the dip does not raise SAFE_H, the pulse
+goes on and the link opens, and the figures come from the end of the pulse on
+the opened link.
+
+The modes testbench (`tb/modes.sp`) runs the logic, power_gate, fsource and
+one bit pair through a TR 11 read, a reset in a pulse, RD as a pulse ends, a
+PGM on the first cycle after BUSY falls, and a pulse on an open link. One run
+costs about 50 CPU minutes, so it runs by hand with
+`signoff sim tb/macro.toml modes --corner fs`. At fs it gave 0 errors,
+50.4 mV of FSOURCE at the LOAD rise after the reset (limit 20 mV), an FSOURCE
+settle of 0.79 us (limit 1 us) and 1.23 uA in an unselected link (limit
+1 uA). At sf it does not yet run through.
 
 The unselected-link figure of the program runs (VDDH 3.0 V) is 0.451 to
 0.789 uA over the five corners. Every row stays open in `signoff/pending` until
