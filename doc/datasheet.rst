@@ -102,7 +102,7 @@ Whole macro at the typical corner
 
 The whole-macro testbenches simulate every block and the logic netlist as
 transistors, with 32 link models, the package on VDDH and a kit buffer on
-every input. Each run costs 27 to 84 CPU minutes, so only the function
+every input. Each run costs 27 to 92 CPU minutes, so only the function
 testbench is in CI, and only at tt.
 
 .. list-table::
@@ -114,14 +114,20 @@ testbench is in CI, and only at tt.
    * - Errors after PGM writes bit 3 and RD reloads 0xA5CB
      - 0
      - ``function``, ``signoff run signoff/numelt.toml``
+   * - VDD_SW as PGM and RD wake the macro (mV)
+     - 0.14 and 0.35
+     - ``function``, same run
    * - FSOURCE at the far slice during the reload (mV)
-     - 10.5
+     - 9.56
      - ``function``, same run
    * - Largest current in an unselected link during the pulse (uA)
      - 0.66
      - ``function``, same run, VDDH 3.3 V
-   * - Highest clamp source voltage of any slice (V)
-     - 0.81
+   * - Highest voltage on an lv terminal that an hv device can lift (V)
+     - 1.225
+     - ``function``, same run
+   * - Pull-up and pull-down overlap at VDDH 3.3 V (uA)
+     - 0.41
      - ``function``, same run
    * - Power-on load errors, 2 kohm and 1 kohm blown links
      - 0 and 0
@@ -154,8 +160,8 @@ With one pulse on an intact link at VDDH 3.0 V, the largest current in an
 unselected link is 0.45 to 0.79 uA over the five corners (sign-off testbench
 ``program``). A repeat pulse on a blown link moves FSOURCE about twice as fast
 and gave 1.25 to 2.3 uA in an earlier two-pulse version of that testbench, so
-that case is still above the 1 uA limit. It moves to the modes testbench, which
-is not built yet.
+that case is still above the 1 uA limit. It has moved to the modes testbench,
+which gave 1.23 uA at fs (``signoff sim tb/macro.toml modes --corner fs``).
 
 Read
 ----

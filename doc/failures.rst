@@ -120,7 +120,7 @@ and the change that fixed it. The bench and corner name the run that showed it.
      - The run stopped with "timestep too small" at the package node at 1.37 us, as FSOURCE rose in the first pulse.
      - A 0.5 ns step limit, under which the testbench runs through at fs (a 0.3 ns run gave the same figures within 0.5 %).
    * - modes testbench, sf
-     - With a 0.5 ns step limit the run stopped with "timestep too small" at 0.27 us, in the first wake, and with 0.3 ns at 1.07 us, 0.15 us after FS_EN rose (13.5 CPU minutes). A run with KLU and 0.5 ns passed 1.07 us but was ended unfinished after 31 CPU minutes.
+     - With a 0.5 ns step limit the run stopped with "timestep too small" at 0.27 us, in the first wake, and with 0.3 ns at 1.07 us, 0.15 us after FS_EN rose (13.5 CPU minutes). A run with KLU and 0.5 ns passed 1.07 us but was ended unfinished after 31 CPU minutes, and a second one had not finished when the testbench's 70-minute limit ended it (``signoff sim`` with the deck set to gear and KLU).
      - Open. At sf SAFE_H starts at 3.6 V from the operating point, and presetting the VDD-good detector with .ic is the next thing to try.
    * - fsource, modes testbench, fs
      - After a reset in a pulse, FSOURCE was 50.4 mV at the LOAD rise, because FS_LOW trips near 0.5 V and LOAD follows a cycle later. An unselected link passed 1.23 uA.
