@@ -122,12 +122,13 @@ a 0.2 ns limit, at 1.92 us with 0.4 ns and at 3.12 us with 0.5 ns (the 0.2 and
 where the time points fall, not of a margin, and a change to any block can
 move it. The trace is in the Design failures document.
 
-CI runs the function testbench at tt and the five program runs. On two cores
-the function run sets the wall time, so it is the first testbench of the
-configuration. The last `.ci/run` on a clean clone, limited to two cores, took
-84 minutes, with 6887 s of ngspice time in all (function 5084 s, of which
-the run at tt took nearly all, and program 1803 s), within the 200 CPU minutes
-that CI may use.
+CI runs the function testbench at tt, the five program runs, the five
+power-up runs and the two brown-out runs. On two cores the function run sets
+the wall time, so it is the first testbench of the configuration. The last
+`.ci/run` on a clean clone, limited to two cores (`taskset -c 0,1`), took
+91 minutes, with 7958 s of ngspice time in all (function 5472 s, nearly all
+of it the run at tt; program 1801 s; powerup 628 s; brownout 57 s), within
+the 200 CPU minutes that CI may use.
 
 At the other corners the whole-macro testbenches are much slower. Run by hand,
 the function testbench at ss had not finished after 100 CPU minutes, and the
