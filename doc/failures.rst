@@ -97,7 +97,7 @@ and the change that fixed it. The bench and corner name the run that showed it.
      - The whole-macro decks now start asleep from steady supplies with the state preset by .ic, which leaves the supply ramp to the power-up bench, and use gear. With a 0.5 ns step limit the function testbench woke by PGM, programmed bit 3 (the link opened at 2.95 us) and stopped at 3.12 us, on a clock edge, after 2594 CPU s, with about seven Newton iterations a time point. See the next entry for the step limit that ran through.
    * - whole macro function testbench, step limit, tt
      - The step limit decides whether the function testbench runs through, and not monotonically. With gear it stopped with "timestep too small" at 0.82 us with a 0.2 ns limit, at 1.92 us with 0.4 ns (1799 CPU s) and at 3.12 us with 0.5 ns, and ran through with 0.3 ns, twice (4591 CPU s for 5 us, and 5051 CPU s for the 5.3 us of the present testbench). With the 0.3 ns limit, reltol 1e-3 stopped at 0.35 us, and KLU made no progress past 0.12 us in 36 minutes.
-     - The function, load and test-read testbenches use gear with a 0.3 ns step limit, under which all three ran through at tt (load 1625 CPU s, test-read 2181 CPU s). The function testbench is in CI at tt alone. The first version read DOUT at 4.95 us, before its reload had ended and BUSY had fallen, and now reads it at 5.28 us.
+     - The function, load and test-read testbenches use gear with a 0.3 ns step limit, under which all three ran through at tt (load 1625 CPU s, test-read 2181 CPU s). The function testbench is in CI at tt alone. The first version read DOUT at 4.95 us, before its reload had ended and BUSY had fallen. The testbench now starts the reload at 4.9 us, once VDD_SW has drained, and reads DOUT at 5.78 us.
    * - whole macro function and load testbenches, ss
      - At ss, -40 C, 1.08 V the function testbench simulated 0.15 us in its first 51 CPU minutes and had not finished after 100, and the load testbench had not finished after 45, against 1625 CPU s for the whole load testbench at tt and about 1280 s at ff.
      - Open. The cause of the slow start from the asleep state at ss is not found yet.
@@ -109,7 +109,7 @@ and the change that fixed it. The bench and corner name the run that showed it.
      - Open. The 20 us ramp gives 0.24 to 0.38 uA.
    * - powerup testbench, tt
      - The SAFE_H release after the 20 us ramp stopped with "timestep too small" at the package node.
-     - The testbench sets rshunt to 1e12, which adds 1 pA per volt on each node. A 5 ns or 100 ns step limit also ran through.
+     - A 100 ns step limit, under which the testbench runs through at every corner in about one CPU minute a corner. An rshunt of 1e12 also ran through, but it adds 1 pA per volt on every node, next to a detector whose sense node moves on a few nA, so the testbench does not use it.
    * - powerup testbench, ss
      - The VDDH ramp lifts the output of the unpowered FS_EN buffer above 0.4 V, which the first FS_EN-fall measure took for the fall.
      - The measure looks for the FS_EN fall only after VDD starts to rise.

@@ -27,17 +27,8 @@ xbit1 VDD VDD VDDH 0 FN_L1 FN_R1 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N
 xwire_safe SAFE_H 0 cparasitic c=6f
 xwire_low FS_LOW 0 cparasitic c=5f
 
-* rail to the pair
-xsegment_0 FSOURCE RAIL0 Rparasitic R=0.05
-xsegment_1 RAIL0 RAIL1 Rparasitic R=0.1
-xcap_0 RAIL0 0 cparasitic c=8f
-xcap_1 RAIL1 0 cparasitic c=8f
-
-* intact links, left link of bit 0 selected
-xlink_l0 RAIL0 FN_L0 0 efuse_model
-xlink_r0 RAIL0 FN_R0 0 efuse_model
-xlink_l1 RAIL1 FN_L1 0 efuse_model
-xlink_r1 RAIL1 FN_R1 0 efuse_model
+* rail and intact links, left link of bit 0 selected
+.include tb/pair_links.sp
 
 .option method=gear
 

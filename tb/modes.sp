@@ -81,17 +81,8 @@ xbit1 VDD VDD_SW VDDH 0 FN_L1 FN_R1 SEL_L1 SEL_R1 SAFE_H LOAD TEST REF_L REF_R S
 rdefault0 DEF0 0 1k
 rdefault1 DEF1 VDD 1k
 
-* rail to the pair
-xsegment_0 FSOURCE RAIL0 Rparasitic R=0.05
-xsegment_1 RAIL0 RAIL1 Rparasitic R=0.1
-xcap_0 RAIL0 0 cparasitic c=8f
-xcap_1 RAIL1 0 cparasitic c=8f
-
-* links, bit 0 left and bit 1 right open
-xlink_l0 RAIL0 FN_L0 0 efuse_model
-xlink_r0 RAIL0 FN_R0 0 efuse_model
-xlink_l1 RAIL1 FN_L1 0 efuse_model
-xlink_r1 RAIL1 FN_R1 0 efuse_model
+* rail and links, bit 0 left and bit 1 right open
+.include tb/pair_links.sp
 
 * wire loads, as in the macro
 xwire_load LOAD 0 cparasitic c=45f

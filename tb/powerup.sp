@@ -38,21 +38,10 @@ xbit1 VDD VDD VDDH 0 FN_L1 FN_R1 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N
 xwire_safe SAFE_H 0 cparasitic c=6f
 xwire_low FS_LOW 0 cparasitic c=5f
 
-* rail to the pair
-xsegment_0 FSOURCE RAIL0 Rparasitic R=0.05
-xsegment_1 RAIL0 RAIL1 Rparasitic R=0.1
-xcap_0 RAIL0 0 cparasitic c=8f
-xcap_1 RAIL1 0 cparasitic c=8f
+* rail and intact links
+.include tb/pair_links.sp
 
-* intact links
-xlink_l0 RAIL0 FN_L0 0 efuse_model
-xlink_r0 RAIL0 FN_R0 0 efuse_model
-xlink_l1 RAIL1 FN_L1 0 efuse_model
-xlink_r1 RAIL1 FN_R1 0 efuse_model
-
-* Add rshunt, because without it the SAFE_H release after the slow ramp
-* stopped with 'timestep too small' at tt. It adds 1 pA per volt on each node.
-.option method=gear rshunt=1e12
+.option method=gear
 
 .control
 set num_threads=1
@@ -82,8 +71,10 @@ foreach ramp_ns 200 20000
   let start = ramp + 1.5u
   let stop = start + ramp + 300u
   * Run 300 us past the ramp, because the detector holds SAFE_H for tens of
-  * microseconds once VDD is up. The tail is quiet and cheap.
-  tran 20n $&stop
+  * microseconds once VDD is up. Limit the step to 100 ns, because without a
+  * limit the SAFE_H release after the slow ramp stopped with 'timestep too
+  * small' at tt.
+  tran 20n $&stop 0 100n
   rusage all
 
   * largest link current and links opened
@@ -152,6 +143,9 @@ foreach ramp_ns 200 20000
   let vddh_worst = vddh_worst + (fsource_vddh_mv - vddh_worst) * (fsource_vddh_mv gt vddh_worst)
   let settle_worst = settle_worst + (settle_us - settle_worst) * (settle_us gt settle_worst)
   let hold_worst = hold_worst + (safe_hold_us - hold_worst) * (safe_hold_us gt hold_worst)
+  if $ramp_ns gt 1000
+    let vdd_good_slow = vdd_good
+  end
 end
 
 * worst of both ramps, and the trip at the slow ramp
@@ -161,6 +155,6 @@ echo "fsource_max_mv = $&fsource_worst"
 echo "fsource_vddh_mv = $&vddh_worst"
 echo "fsource_settle_us = $&settle_worst"
 echo "safe_hold_us = $&hold_worst"
-echo "vdd_good_v = $&vdd_good"
+echo "vdd_good_v = $&vdd_good_slow"
 .endc
 .end

@@ -77,10 +77,10 @@ brownout, on the schematic. The rows are the project's own.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| powerup_link | at most 1 uA | 2.93 | 3.33 | 2.57 | 3.53 | 2.49 |
+| powerup_link | at most 1 uA | 2.93 | 3.32 | 2.57 | 3.53 | 2.50 |
 | powerup_opened | 0 links | 0 | 0 | 0 | 0 | 0 |
-| powerup_fsource | at most 20 mV | 0.012 | 0.013 | 0.011 | 0.011 | 0.023 |
-| powerup_fsource_vddh | at most 20 mV | 0.048 | 0.047 | 0.050 | 0.042 | 0.101 |
+| powerup_fsource | at most 20 mV | 0.012 | 0.013 | 0.010 | 0.011 | 0.022 |
+| powerup_fsource_vddh | at most 20 mV | 0.047 | 0.047 | 0.050 | 0.042 | 0.101 |
 | powerup_fsource_settle | at most 1 us | 0 | 0 | 0 | 0 | 0 |
 | powerup_vdd_good | 0.85 to 1.0 V | 1.2 | not released | 1.32 | not released | 1.08 |
 | powerup_safe_hold | at most 1 us | 94 | over 300 | 7.3 | over 300 | 40.6 |
