@@ -126,9 +126,9 @@ CI runs the function testbench at tt, the five program runs, the five
 power-up runs and the two brown-out runs. On two cores the function run sets
 the wall time, so it is the first testbench of the configuration. The last
 `.ci/run` on a clean clone, limited to two cores (`taskset -c 0,1`), took
-91 minutes, with 7958 s of ngspice time in all (function 5472 s, nearly all
-of it the run at tt; program 1801 s; powerup 628 s; brownout 57 s), within
-the 200 CPU minutes that CI may use.
+93 minutes, with 7899 s of ngspice time in all (function 5620 s, nearly all
+of it the run at tt; program 1937 s; powerup 280 s; brownout 62 s), within
+the 200 CPU minutes that CI may use. Its last line was `SIGNOFF OPEN`.
 
 At the other corners the whole-macro testbenches are much slower. Run by hand,
 the function testbench at ss had not finished after 100 CPU minutes, and the
