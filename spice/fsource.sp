@@ -1,26 +1,5 @@
 * FSOURCE switch
-.subckt fsource VDD VDDH VSS FS_EN ARM FSOURCE SAFE_H FS_LOW
-
-* VDD-good detector
-xstack1 stack1 stack1 VDDH VDDH sg13_hv_pmos w=0.3u l=10u  $ five diodes set a nA bias
-xstack2 stack2 stack2 stack1 stack1 sg13_hv_pmos w=0.3u l=10u
-xstack3 stack3 stack3 stack2 stack2 sg13_hv_pmos w=0.3u l=10u
-xstack4 stack4 stack4 stack3 stack3 sg13_hv_pmos w=0.3u l=10u
-xstack5 sense sense stack4 stack4 sg13_hv_pmos w=0.3u l=10u
-xsense sense VDD sense_source VSS sg13_hv_nmos w=0.5u l=3u      $ lifted source raises the trip
-xlift sense_source sense_source VSS VSS sg13_hv_nmos w=0.5u l=3u
-xstart VDDH sense cap_cmim w=12u l=12u                         $ holds sense high as VDDH ramps
-xgoodp vdd_good sense VDDH VDDH sg13_hv_pmos w=0.3u l=20u      $ weak, sense droops when VDD is low
-xgoodn vdd_good sense VSS VSS sg13_hv_nmos w=0.3u l=5u          $ long, sense sits near 0.4 V when good
-xbadp vdd_bad vdd_good VDDH VDDH sg13_hv_pmos w=1u l=0.5u
-xbadn vdd_bad vdd_good VSS VSS sg13_hv_nmos w=0.5u l=0.6u
-
-* ARM shifter and SAFE_H driver
-xarm ARM vdd_bad arm_h arm_hb VDD VDDH VSS level_shifter
-xsafe1p safe_b arm_hb VDDH VDDH sg13_hv_pmos w=1u l=0.5u
-xsafe1n safe_b arm_hb VSS VSS sg13_hv_nmos w=0.5u l=0.6u
-xsafe2p SAFE_H safe_b VDDH VDDH sg13_hv_pmos w=8u l=0.5u       $ 0.5 pF of shifter inputs
-xsafe2n SAFE_H safe_b VSS VSS sg13_hv_nmos w=4u l=0.6u
+.subckt fsource VDD VDDH VSS FS_EN SAFE_H FSOURCE SAFE_SLICE FS_LOW
 
 * quiet rail for the logic
 xquietr VDDH quiet VSS rppd w=1u l=20u                          $ 5 kohm, with 2 pF a 10 ns filter
@@ -88,6 +67,12 @@ xdownmiller gate_down FSOURCE cap_cmim w=45u l=45u
 xdecouple VDDH VSS cap_cmim w=80u l=80u                          $ 10 pF, slows the package ringing
 xpullup FSOURCE gate_up VDDH VDDH sg13_hv_pmos w=500u l=0.5u ng=50   $ little overdrive at the link current
 xpulldown FSOURCE gate_down VSS VSS sg13_hv_nmos w=400u l=0.6u ng=40 $ read drop under 6 ohm
+
+* slice safe signal
+xslice1p slice_b SAFE_H VDDH VDDH sg13_hv_pmos w=1u l=0.5u
+xslice1n slice_b SAFE_H VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+xslice2p SAFE_SLICE slice_b VDDH VDDH sg13_hv_pmos w=8u l=0.5u   $ 0.5 pF of shifter inputs
+xslice2n SAFE_SLICE slice_b VSS VSS sg13_hv_nmos w=4u l=0.6u
 
 * FSOURCE-low detector
 xlowsense low_sense FSOURCE VSS VSS sg13_hv_nmos w=20u l=0.6u   $ wide, trips near 0.5 V

@@ -18,26 +18,27 @@ xctrl CLK_SW PRST_N RST_N RD_REQ PGM_REQ PGM TR0 TR1 ADDR0 ADDR1 ADDR2 ADDR3 DIN
 + SEL_R0 SEL_R1 SEL_R2 SEL_R3 SEL_R4 SEL_R5 SEL_R6 SEL_R7 SEL_R8 SEL_R9 SEL_R10 SEL_R11 SEL_R12 SEL_R13 SEL_R14 SEL_R15
 + LOAD TEST REF_L REF_R SAE_I VALID_SET BUSY_I SLEEP RD_ACK PGM_ACK VDD_SW VSS numelt_ctrl
 
-* program switch
-xfsource VDD VDDH VSS FS_EN ARM FSOURCE SAFE_H FS_LOW fsource
+* supply monitor and program switch
+xmonitor VDD VDDH VSS ARM SAFE_H vdd_monitor
+xfsource VDD VDDH VSS FS_EN SAFE_H FSOURCE SAFE_SLICE FS_LOW fsource
 
 * bit slices
-xbit0 VDD VDD_SW VDDH VSS FN_L0 FN_R0 SEL_L0 SEL_R0 SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF0 DOUT0 bit_slice
-xbit1 VDD VDD_SW VDDH VSS FN_L1 FN_R1 SEL_L1 SEL_R1 SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF1 DOUT1 bit_slice
-xbit2 VDD VDD_SW VDDH VSS FN_L2 FN_R2 SEL_L2 SEL_R2 SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF2 DOUT2 bit_slice
-xbit3 VDD VDD_SW VDDH VSS FN_L3 FN_R3 SEL_L3 SEL_R3 SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF3 DOUT3 bit_slice
-xbit4 VDD VDD_SW VDDH VSS FN_L4 FN_R4 SEL_L4 SEL_R4 SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF4 DOUT4 bit_slice
-xbit5 VDD VDD_SW VDDH VSS FN_L5 FN_R5 SEL_L5 SEL_R5 SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF5 DOUT5 bit_slice
-xbit6 VDD VDD_SW VDDH VSS FN_L6 FN_R6 SEL_L6 SEL_R6 SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF6 DOUT6 bit_slice
-xbit7 VDD VDD_SW VDDH VSS FN_L7 FN_R7 SEL_L7 SEL_R7 SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF7 DOUT7 bit_slice
-xbit8 VDD VDD_SW VDDH VSS FN_L8 FN_R8 SEL_L8 SEL_R8 SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF8 DOUT8 bit_slice
-xbit9 VDD VDD_SW VDDH VSS FN_L9 FN_R9 SEL_L9 SEL_R9 SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF9 DOUT9 bit_slice
-xbit10 VDD VDD_SW VDDH VSS FN_L10 FN_R10 SEL_L10 SEL_R10 SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF10 DOUT10 bit_slice
-xbit11 VDD VDD_SW VDDH VSS FN_L11 FN_R11 SEL_L11 SEL_R11 SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF11 DOUT11 bit_slice
-xbit12 VDD VDD_SW VDDH VSS FN_L12 FN_R12 SEL_L12 SEL_R12 SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF12 DOUT12 bit_slice
-xbit13 VDD VDD_SW VDDH VSS FN_L13 FN_R13 SEL_L13 SEL_R13 SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF13 DOUT13 bit_slice
-xbit14 VDD VDD_SW VDDH VSS FN_L14 FN_R14 SEL_L14 SEL_R14 SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF14 DOUT14 bit_slice
-xbit15 VDD VDD_SW VDDH VSS FN_L15 FN_R15 SEL_L15 SEL_R15 SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF15 DOUT15 bit_slice
+xbit0 VDD VDD_SW VDDH VSS FN_L0 FN_R0 SEL_L0 SEL_R0 SAFE_SLICE LOAD TEST REF_L REF_R SAE RST_N DEF0 DOUT0 bit_slice
+xbit1 VDD VDD_SW VDDH VSS FN_L1 FN_R1 SEL_L1 SEL_R1 SAFE_SLICE LOAD TEST REF_L REF_R SAE RST_N DEF1 DOUT1 bit_slice
+xbit2 VDD VDD_SW VDDH VSS FN_L2 FN_R2 SEL_L2 SEL_R2 SAFE_SLICE LOAD TEST REF_L REF_R SAE RST_N DEF2 DOUT2 bit_slice
+xbit3 VDD VDD_SW VDDH VSS FN_L3 FN_R3 SEL_L3 SEL_R3 SAFE_SLICE LOAD TEST REF_L REF_R SAE RST_N DEF3 DOUT3 bit_slice
+xbit4 VDD VDD_SW VDDH VSS FN_L4 FN_R4 SEL_L4 SEL_R4 SAFE_SLICE LOAD TEST REF_L REF_R SAE RST_N DEF4 DOUT4 bit_slice
+xbit5 VDD VDD_SW VDDH VSS FN_L5 FN_R5 SEL_L5 SEL_R5 SAFE_SLICE LOAD TEST REF_L REF_R SAE RST_N DEF5 DOUT5 bit_slice
+xbit6 VDD VDD_SW VDDH VSS FN_L6 FN_R6 SEL_L6 SEL_R6 SAFE_SLICE LOAD TEST REF_L REF_R SAE RST_N DEF6 DOUT6 bit_slice
+xbit7 VDD VDD_SW VDDH VSS FN_L7 FN_R7 SEL_L7 SEL_R7 SAFE_SLICE LOAD TEST REF_L REF_R SAE RST_N DEF7 DOUT7 bit_slice
+xbit8 VDD VDD_SW VDDH VSS FN_L8 FN_R8 SEL_L8 SEL_R8 SAFE_SLICE LOAD TEST REF_L REF_R SAE RST_N DEF8 DOUT8 bit_slice
+xbit9 VDD VDD_SW VDDH VSS FN_L9 FN_R9 SEL_L9 SEL_R9 SAFE_SLICE LOAD TEST REF_L REF_R SAE RST_N DEF9 DOUT9 bit_slice
+xbit10 VDD VDD_SW VDDH VSS FN_L10 FN_R10 SEL_L10 SEL_R10 SAFE_SLICE LOAD TEST REF_L REF_R SAE RST_N DEF10 DOUT10 bit_slice
+xbit11 VDD VDD_SW VDDH VSS FN_L11 FN_R11 SEL_L11 SEL_R11 SAFE_SLICE LOAD TEST REF_L REF_R SAE RST_N DEF11 DOUT11 bit_slice
+xbit12 VDD VDD_SW VDDH VSS FN_L12 FN_R12 SEL_L12 SEL_R12 SAFE_SLICE LOAD TEST REF_L REF_R SAE RST_N DEF12 DOUT12 bit_slice
+xbit13 VDD VDD_SW VDDH VSS FN_L13 FN_R13 SEL_L13 SEL_R13 SAFE_SLICE LOAD TEST REF_L REF_R SAE RST_N DEF13 DOUT13 bit_slice
+xbit14 VDD VDD_SW VDDH VSS FN_L14 FN_R14 SEL_L14 SEL_R14 SAFE_SLICE LOAD TEST REF_L REF_R SAE RST_N DEF14 DOUT14 bit_slice
+xbit15 VDD VDD_SW VDDH VSS FN_L15 FN_R15 SEL_L15 SEL_R15 SAFE_SLICE LOAD TEST REF_L REF_R SAE RST_N DEF15 DOUT15 bit_slice
 
 * wire loads across 16 slices, about 400 um of Metal2 each
 xwire_load LOAD VSS cparasitic c=45f
@@ -46,7 +47,7 @@ xwire_ref_l REF_L VSS cparasitic c=45f
 xwire_ref_r REF_R VSS cparasitic c=45f
 xwire_sae SAE VSS cparasitic c=45f
 xwire_rst RST_N VSS cparasitic c=45f
-xwire_safe SAFE_H VSS cparasitic c=45f
+xwire_safe SAFE_SLICE VSS cparasitic c=45f
 xwire_vddsw VDD_SW VSS cparasitic c=200f
 .ends numelt_core
 

@@ -18,17 +18,18 @@ xbufsel sel sel_drive vdd 0 sg13g2_buf_1
 
 vdutvdd vdd vdd_dut 0
 vdutvddh vddh vddh_dut 0
-xdut vdd_dut vddh_dut 0 fs_en arm fsource safe_h fs_low fsource
+xmonitor vdd_dut vddh_dut 0 arm safe_h vdd_monitor
+xdut vdd_dut vddh_dut 0 fs_en safe_h fsource safe_slice fs_low fsource
 
 * FS_LOW threshold, VDDH off so that FSOURCE can be forced
 vlowvddh low_vddh 0 0
 vlowforce low_force 0 pwl(0 1.5 2.1m 0)
-xlowcheck vdd low_vddh 0 0 0 low_force low_safe low_fs_low fsource
+xlowcheck vdd low_vddh 0 0 0 low_force low_slice low_fs_low fsource
 
 * selected link and program NMOS
 vselected fsource selected_top 0
 xselected selected_top fuse_selected 0 efuse_model rset=2000 state={linkstate}
-xprogshift sel safe_h prog_raw prog_rawb vdd vddh 0 level_shifter
+xprogshift sel safe_slice prog_raw prog_rawb vdd vddh 0 level_shifter
 xprogdrvp prog_gate prog_rawb vddh vddh sg13_hv_pmos w=2u l=0.5u
 xprogdrvn prog_gate prog_rawb 0 0 sg13_hv_nmos w=1u l=0.6u
 xprogram fuse_selected prog_gate 0 0 sg13_hv_nmos w=80u l=0.6u

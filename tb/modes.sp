@@ -75,9 +75,10 @@ xctrl CLK_SW PRST_N RST_N RD_REQ PGM_REQ PGM TR0 TR1 ADDR0 ADDR1 ADDR2 ADDR3 DIN
 + LOAD TEST REF_L REF_R SAE_I VALID_SET BUSY_I SLEEP RD_ACK PGM_ACK VDD_SW 0 numelt_ctrl
 
 * program switch and the pair
-xfsource VDD VDDH 0 FS_EN ARM FSOURCE SAFE_H FS_LOW fsource
-xbit0 VDD VDD_SW VDDH 0 FN_L0 FN_R0 SEL_L0 SEL_R0 SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF0 DOUT0 bit_slice
-xbit1 VDD VDD_SW VDDH 0 FN_L1 FN_R1 SEL_L1 SEL_R1 SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF1 DOUT1 bit_slice
+xmonitor VDD VDDH 0 ARM SAFE_H vdd_monitor
+xfsource VDD VDDH 0 FS_EN SAFE_H FSOURCE SAFE_SLICE FS_LOW fsource
+xbit0 VDD VDD_SW VDDH 0 FN_L0 FN_R0 SEL_L0 SEL_R0 SAFE_SLICE LOAD TEST REF_L REF_R SAE RST_N DEF0 DOUT0 bit_slice
+xbit1 VDD VDD_SW VDDH 0 FN_L1 FN_R1 SEL_L1 SEL_R1 SAFE_SLICE LOAD TEST REF_L REF_R SAE RST_N DEF1 DOUT1 bit_slice
 rdefault0 DEF0 0 1k
 rdefault1 DEF1 VDD 1k
 
@@ -91,7 +92,7 @@ xwire_ref_l REF_L 0 cparasitic c=45f
 xwire_ref_r REF_R 0 cparasitic c=45f
 xwire_sae SAE 0 cparasitic c=45f
 xwire_rst RST_N 0 cparasitic c=45f
-xwire_safe SAFE_H 0 cparasitic c=45f
+xwire_safe SAFE_SLICE 0 cparasitic c=45f
 xwire_vdd_sw VDD_SW 0 cparasitic c=200f
 
 * inputs of the 14 absent slices on the shared lines

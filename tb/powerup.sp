@@ -32,10 +32,11 @@ vselect SRC_SEL 0 pwl(0 0 {start} 0 {knee} {vdd * (knee - start) / ramp}
 + {select_time} {vdd * min(1, (select_time - start) / ramp)} {select_time + 2n} 0)
 
 * switch and one bit pair
-xfsource VDD VDDH 0 FS_EN ARM FSOURCE SAFE_H FS_LOW fsource
-xbit0 VDD VDD VDDH 0 FN_L0 FN_R0 SEL_L0 IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT0 bit_slice
-xbit1 VDD VDD VDDH 0 FN_L1 FN_R1 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT1 bit_slice
-xwire_safe SAFE_H 0 cparasitic c=6f
+xmonitor VDD VDDH 0 ARM SAFE_H vdd_monitor
+xfsource VDD VDDH 0 FS_EN SAFE_H FSOURCE SAFE_SLICE FS_LOW fsource
+xbit0 VDD VDD VDDH 0 FN_L0 FN_R0 SEL_L0 IDLE SAFE_SLICE IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT0 bit_slice
+xbit1 VDD VDD VDDH 0 FN_L1 FN_R1 IDLE IDLE SAFE_SLICE IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT1 bit_slice
+xwire_safe SAFE_SLICE 0 cparasitic c=6f
 xwire_low FS_LOW 0 cparasitic c=5f
 
 * rail and intact links

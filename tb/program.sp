@@ -25,24 +25,25 @@ venable SRC_FS_EN 0 pwl(0 0 300n 0 302n {vdd} 3.3u {vdd} 3.302u 0)
 varm SRC_ARM 0 pwl(0 0 50n 0 52n {vdd})
 
 * switch, slices and links
-xfsource VDD VDDH 0 FS_EN ARM FSOURCE SAFE_H FS_LOW fsource
-xbit0 VDD VDD VDDH 0 FN_L0 FN_R0 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT0 bit_slice
-xbit1 VDD VDD VDDH 0 FN_L1 FN_R1 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT1 bit_slice
-xbit2 VDD VDD VDDH 0 FN_L2 FN_R2 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT2 bit_slice
-xbit3 VDD VDD VDDH 0 FN_L3 FN_R3 SEL_L3 IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT3 bit_slice
-xbit4 VDD VDD VDDH 0 FN_L4 FN_R4 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT4 bit_slice
-xbit5 VDD VDD VDDH 0 FN_L5 FN_R5 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT5 bit_slice
-xbit6 VDD VDD VDDH 0 FN_L6 FN_R6 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT6 bit_slice
-xbit7 VDD VDD VDDH 0 FN_L7 FN_R7 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT7 bit_slice
-xbit8 VDD VDD VDDH 0 FN_L8 FN_R8 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT8 bit_slice
-xbit9 VDD VDD VDDH 0 FN_L9 FN_R9 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT9 bit_slice
-xbit10 VDD VDD VDDH 0 FN_L10 FN_R10 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT10 bit_slice
-xbit11 VDD VDD VDDH 0 FN_L11 FN_R11 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT11 bit_slice
-xbit12 VDD VDD VDDH 0 FN_L12 FN_R12 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT12 bit_slice
-xbit13 VDD VDD VDDH 0 FN_L13 FN_R13 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT13 bit_slice
-xbit14 VDD VDD VDDH 0 FN_L14 FN_R14 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT14 bit_slice
-xbit15 VDD VDD VDDH 0 FN_L15 FN_R15 IDLE IDLE SAFE_H IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT15 bit_slice
-xwire_safe SAFE_H 0 cparasitic c=45f
+xmonitor VDD VDDH 0 ARM SAFE_H vdd_monitor
+xfsource VDD VDDH 0 FS_EN SAFE_H FSOURCE SAFE_SLICE FS_LOW fsource
+xbit0 VDD VDD VDDH 0 FN_L0 FN_R0 IDLE IDLE SAFE_SLICE IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT0 bit_slice
+xbit1 VDD VDD VDDH 0 FN_L1 FN_R1 IDLE IDLE SAFE_SLICE IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT1 bit_slice
+xbit2 VDD VDD VDDH 0 FN_L2 FN_R2 IDLE IDLE SAFE_SLICE IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT2 bit_slice
+xbit3 VDD VDD VDDH 0 FN_L3 FN_R3 SEL_L3 IDLE SAFE_SLICE IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT3 bit_slice
+xbit4 VDD VDD VDDH 0 FN_L4 FN_R4 IDLE IDLE SAFE_SLICE IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT4 bit_slice
+xbit5 VDD VDD VDDH 0 FN_L5 FN_R5 IDLE IDLE SAFE_SLICE IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT5 bit_slice
+xbit6 VDD VDD VDDH 0 FN_L6 FN_R6 IDLE IDLE SAFE_SLICE IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT6 bit_slice
+xbit7 VDD VDD VDDH 0 FN_L7 FN_R7 IDLE IDLE SAFE_SLICE IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT7 bit_slice
+xbit8 VDD VDD VDDH 0 FN_L8 FN_R8 IDLE IDLE SAFE_SLICE IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT8 bit_slice
+xbit9 VDD VDD VDDH 0 FN_L9 FN_R9 IDLE IDLE SAFE_SLICE IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT9 bit_slice
+xbit10 VDD VDD VDDH 0 FN_L10 FN_R10 IDLE IDLE SAFE_SLICE IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT10 bit_slice
+xbit11 VDD VDD VDDH 0 FN_L11 FN_R11 IDLE IDLE SAFE_SLICE IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT11 bit_slice
+xbit12 VDD VDD VDDH 0 FN_L12 FN_R12 IDLE IDLE SAFE_SLICE IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT12 bit_slice
+xbit13 VDD VDD VDDH 0 FN_L13 FN_R13 IDLE IDLE SAFE_SLICE IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT13 bit_slice
+xbit14 VDD VDD VDDH 0 FN_L14 FN_R14 IDLE IDLE SAFE_SLICE IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT14 bit_slice
+xbit15 VDD VDD VDDH 0 FN_L15 FN_R15 IDLE IDLE SAFE_SLICE IDLE IDLE IDLE IDLE IDLE RST_N 0 DOUT15 bit_slice
+xwire_safe SAFE_SLICE 0 cparasitic c=45f
 xfuses FSOURCE 0
 + FN_L0 FN_L1 FN_L2 FN_L3 FN_L4 FN_L5 FN_L6 FN_L7 FN_L8 FN_L9 FN_L10 FN_L11 FN_L12 FN_L13 FN_L14 FN_L15
 + FN_R0 FN_R1 FN_R2 FN_R3 FN_R4 FN_R5 FN_R6 FN_R7 FN_R8 FN_R9 FN_R10 FN_R11 FN_R12 FN_R13 FN_R14 FN_R15

@@ -93,13 +93,13 @@ check "slice 12 missing" {
 check "slice 13 overwritten by a copy of slice 12" {
     mismatches [planted duplicate_bit]
 } [list \
-    "xbit12 at line 38: bit 12 already has xbit12 at line 37" \
+    "xbit12 at line 39: bit 12 already has xbit12 at line 38" \
     "bit 13: no bit_slice in numelt_core"]
 
 # Fail unreadable netlists
 check "conflict markers fail" {
     mismatches [planted garbled]
-} "error: [file join $work garbled.sp] line 31: cannot read '<<<<<<< HEAD'"
+} "error: [file join $work garbled.sp] line 32: cannot read '<<<<<<< HEAD'"
 
 check "a lost continuation line fails" {
     mismatches [planted lost_line]
@@ -116,6 +116,6 @@ check "the script exits 1 on a swap" {
 
 check "the script exits 1 on a netlist it cannot read" {
     script_run [planted garbled]
-} [list 1 "connections: FAIL: [file join $work garbled.sp] line 31: cannot read '<<<<<<< HEAD'"]
+} [list 1 "connections: FAIL: [file join $work garbled.sp] line 32: cannot read '<<<<<<< HEAD'"]
 
 file delete -force $work
