@@ -125,3 +125,24 @@ and the change that fixed it. The bench and corner name the run that showed it.
    * - fsource, modes testbench, fs
      - After a reset in a pulse, FSOURCE was 50.4 mV at the LOAD rise, because FS_LOW trips near 0.5 V and LOAD follows a cycle later. An unselected link passed 1.23 uA.
      - Open. FS_LOW must assert only with FSOURCE within a few tens of mV of ground (design review R12).
+   * - vdd_monitor, transient with a 20 us VDD ramp, tt
+     - A Brokaw comparator with its bases on VDD and a 70 Mohm rhigh from the emitters to ground never released within 20 us of the ramp. The kit model puts about 1.1 pF on each end of that resistor. With its well on VDD the emitter node followed VDD and held VBE near 0 V, and with the well on VSS the ramp needed about 60 nA of charging current against a 6 nA core.
+     - No resistor follows VDD. The trip reference is a static junction stack on VDDH (four small junctions up, three large ones down), and VDD drives only the base of a differential pair against it.
+   * - vdd_monitor, settling after a VDDH ramp, tt
+     - A static reference of VBE plus 5 nA through 87 Mohm took hundreds of microseconds to settle, because the resistor's end capacitance was charged by the reference current alone.
+     - Same change, the junction stack carries no large resistor and settles within tens of microseconds.
+   * - vdd_monitor, transient at tt
+     - The tail and stack sinks carried up to three times their design current. They were lv NMOS mirrored from a diode at 67 mV of gate voltage, where the drain voltage sets the current.
+     - hv NMOS sinks with L of 4 um.
+   * - vdd_monitor, transient at -40, 27 and 85 C
+     - The trip moved by 130 mV over temperature. The large-junction current came from a 0.2 um NMOS mirrored against a 0.5 um diode, and the narrow-width threshold shift made that ratio depend on temperature.
+     - The stack ratio uses unit NMOS devices of one width.
+   * - vdd_monitor, transient with a 0.2 us VDD step to 0.8 V, 85 C
+     - SAFE_H released at 0.81 V. A capacitor from VDD to the pair's emitter node lifted that node on a rising step, both pair devices turned off for tens of microseconds and the current mirror at x drifted to the good state.
+     - The capacitor reaches the emitter node through a junction, so only a falling VDD pulls the node down.
+   * - vdd_monitor, settling after a VDDH ramp, -40 C and 27 C
+     - With large start-up capacitors the bias overshot and then dropped to about 0.1 nA for 80 us, and with small ones it did not start at -40 C within 150 us.
+     - A weak PMOS feeds ua until a copy of the master has charged z, with the capacitors kept small.
+   * - vdd_monitor, block testbench, five corners
+     - SAFE_H releases 1.6 to 4 us after VDD reaches 1.0 V and rises 1.0 to 1.6 us after VDD crosses the falling trip. The nanoamp currents slew the x and y nodes, and the 0.2 us ramp finds the junction stack still settling.
+     - Open. The bias is also about 23 nA at tt, above the 20 nA allocation, and xqb sees 1.9 V collector-emitter at -40 C.
