@@ -147,5 +147,8 @@ and the change that fixed it. The bench and corner name the run that showed it.
      - SAFE_H releases 1.1 to 1.9 us after VDD reaches 1.0 V on a 20 us ramp and 1.8 to 3.9 us after a 0.2 us ramp, and rises 1.0 to 1.7 us after VDD crosses the falling trip of a dip to 0.8 V. Nanoamp currents slew the x and y nodes, and the 0.2 us ramp finds the junction stack still settling. At sf and 27 C neither the dip nor the slow falling sweep raised SAFE_H.
      - Open. The bias from VDDH is also 23.7 nA at tt and 27 C, above the 20 nA allocation, and xqb sees 1.9 to 2.0 V collector-emitter.
    * - vdd_monitor, powerup testbench, tt and ss
-     - At tt the run stopped with "timestep too small" in xqb at 33.7 us, during the 20 us VDD ramp. At ss SAFE_H released at 0.840 V on the 20 us ramp and held 15.0 us past VDD reaching 1.0 V, because the junction stack had not settled after the VDDH ramp.
+     - At tt the run stopped with "timestep too small" in xqb at 33.7 us, during the 20 us VDD ramp. SAFE_H released at 0.840 V (ss), 1.099 V (ff) and 0.808 V (sf) on the 20 us ramp and held 7.9 to 15.0 us past VDD reaching 1.0 V, because the junction stack had not settled 1.5 us after the VDDH ramp.
      - Open.
+   * - vdd_monitor, block testbench, tt, 10 mismatch samples
+     - The rising trip spread from 0.890 to 1.034 V, two samples rose above 1.0 V and one missed its falling trip at one temperature. Each HBT instance has its own 10 % area spread and the stack sums eight single-unit junctions.
+     - Open. More units per junction, at the cost of settling time.
