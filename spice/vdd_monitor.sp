@@ -1,90 +1,137 @@
 * VDD monitor
 .subckt vdd_monitor VDD VDDH VSS ARM SAFE_H
 
-* PTAT bias, VT ln 2 across rref
-xqa ua ua VSS VSS npn13G2 Nx=1 selft=0
-xqb cb ua vr VSS npn13G2 Nx=8 selft=0
-xrref vr VSS VSS rhigh w=0.5u l=1522u                      $ 4.5 Mohm, about 7 nA in the master
-xcasb m br cb VSS sg13_hv_nmos w=0.5u l=0.6u
-xpm m m VDDH VDDH sg13_hv_pmos w=10u l=4u
-xpa ua m VDDH VDDH sg13_hv_pmos w=2.5u l=4u                $ quarter of the master, sets ln 2
+* bandgap pair, bases on VDD
+* Each npn13G2 instance draws its own area spread, so Q1 and Q2 (1:8) are
+* 4 and 32 single units. Self-heating is off, because the kit's thermal
+* node stalls the solver at zero current and when cold.
+xq1_0 mirror VDD emit VSS npn13G2 Nx=1 selft=0
+xq1_1 mirror VDD emit VSS npn13G2 Nx=1 selft=0
+xq1_2 mirror VDD emit VSS npn13G2 Nx=1 selft=0
+xq1_3 mirror VDD emit VSS npn13G2 Nx=1 selft=0
+xq2_0 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_1 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_2 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_3 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_4 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_5 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_6 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_7 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_8 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_9 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_10 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_11 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_12 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_13 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_14 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_15 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_16 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_17 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_18 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_19 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_20 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_21 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_22 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_23 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_24 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_25 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_26 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_27 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_28 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_29 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_30 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
+xq2_31 compare VDD emit2 VSS npn13G2 Nx=1 selft=0
 
-* start-up
-* The caps kick the bias loop during the VDDH ramp. xpst then feeds ua until
-* the master has charged z, because a kick alone left the loop off at -40 C.
-xkickm m VSS cap_cmim w=4u l=4u
-xkicku VDDH ua cap_cmim w=2u l=2u
-xkickb VDDH br cap_cmim w=2u l=2u
-xzcap z VSS cap_cmim w=2u l=2u
-xzsense z m VDDH VDDH sg13_hv_pmos w=9u l=4u
-xpst ua z VDDH VDDH sg13_hv_pmos w=0.15u l=20u             $ weak, limits the start-up overshoot
+* trip resistors
+* R2 (11 segments) and R1 (28 segments) are equal 2.2 kohm units, so
+* their ratio holds over process. The trip is VBE1 + 2 (R1/R2) VT ln 8.
+* The two lowest R1 units are shorted while VDD is good, which moves the
+* falling trip about 20 mV below the rising one.
+xr2_0 emit2 r2_1 VSS rhigh w=2u l=3u
+xr2_1 r2_1 r2_2 VSS rhigh w=2u l=3u
+xr2_2 r2_2 r2_3 VSS rhigh w=2u l=3u
+xr2_3 r2_3 r2_4 VSS rhigh w=2u l=3u
+xr2_4 r2_4 r2_5 VSS rhigh w=2u l=3u
+xr2_5 r2_5 r2_6 VSS rhigh w=2u l=3u
+xr2_6 r2_6 r2_7 VSS rhigh w=2u l=3u
+xr2_7 r2_7 r2_8 VSS rhigh w=2u l=3u
+xr2_8 r2_8 r2_9 VSS rhigh w=2u l=3u
+xr2_9 r2_9 r2_10 VSS rhigh w=2u l=3u
+xr2_10 r2_10 emit VSS rhigh w=2u l=3u
+xr1_0 emit r1_1 VSS rhigh w=2u l=3u
+xr1_1 r1_1 r1_2 VSS rhigh w=2u l=3u
+xr1_2 r1_2 r1_3 VSS rhigh w=2u l=3u
+xr1_3 r1_3 r1_4 VSS rhigh w=2u l=3u
+xr1_4 r1_4 r1_5 VSS rhigh w=2u l=3u
+xr1_5 r1_5 r1_6 VSS rhigh w=2u l=3u
+xr1_6 r1_6 r1_7 VSS rhigh w=2u l=3u
+xr1_7 r1_7 r1_8 VSS rhigh w=2u l=3u
+xr1_8 r1_8 r1_9 VSS rhigh w=2u l=3u
+xr1_9 r1_9 r1_10 VSS rhigh w=2u l=3u
+xr1_10 r1_10 r1_11 VSS rhigh w=2u l=3u
+xr1_11 r1_11 r1_12 VSS rhigh w=2u l=3u
+xr1_12 r1_12 r1_13 VSS rhigh w=2u l=3u
+xr1_13 r1_13 r1_14 VSS rhigh w=2u l=3u
+xr1_14 r1_14 r1_15 VSS rhigh w=2u l=3u
+xr1_15 r1_15 r1_16 VSS rhigh w=2u l=3u
+xr1_16 r1_16 r1_17 VSS rhigh w=2u l=3u
+xr1_17 r1_17 r1_18 VSS rhigh w=2u l=3u
+xr1_18 r1_18 r1_19 VSS rhigh w=2u l=3u
+xr1_19 r1_19 r1_20 VSS rhigh w=2u l=3u
+xr1_20 r1_20 r1_21 VSS rhigh w=2u l=3u
+xr1_21 r1_21 r1_22 VSS rhigh w=2u l=3u
+xr1_22 r1_22 r1_23 VSS rhigh w=2u l=3u
+xr1_23 r1_23 r1_24 VSS rhigh w=2u l=3u
+xr1_24 r1_24 r1_25 VSS rhigh w=2u l=3u
+xr1_25 r1_25 hyst VSS rhigh w=2u l=3u
+xr1_26 hyst r1_27 VSS rhigh w=2u l=3u
+xr1_27 r1_27 foot VSS rhigh w=2u l=3u
+xhyst hyst good foot VSS sg13_lv_nmos w=4u l=0.13u          $ 0.2 kohm against the shorted 4.3 kohm
 
-* sink bias line
-xpb nb m VDDH VDDH sg13_hv_pmos w=0.9u l=4u
-xnb0 nb nb VSS VSS sg13_hv_nmos w=0.3u l=4u                $ unit devices, the stack ratio tracks over temperature
-xnb1 nb nb VSS VSS sg13_hv_nmos w=0.3u l=4u
+* enable
+xenable foot ARM VSS VSS sg13_lv_nmos w=1u l=0.13u          $ 1 kohm in 60 kohm, least off-current at short L
 
-* trip reference, four small junctions up, three large ones down
-* b2 = VBE + 3 VT ln(16 I_small / I_large), static on VDDH, so no resistor
-* has to follow VDD.
-xps br m VDDH VDDH sg13_hv_pmos w=11u l=4u                 $ 24 times the large-junction current
-xqs4 br br s3 VSS npn13G2 Nx=1 selft=0
-xqs3 s3 s3 s2 VSS npn13G2 Nx=1 selft=0
-xqs2 s2 s2 s1 VSS npn13G2 Nx=1 selft=0
-xqs1 s1 s1 VSS VSS npn13G2 Nx=1 selft=0
-xql10 br br l1 VSS npn13G2 Nx=8 selft=0
-xql11 br br l1 VSS npn13G2 Nx=8 selft=0
-xql20 l1 l1 l2 VSS npn13G2 Nx=8 selft=0
-xql21 l1 l1 l2 VSS npn13G2 Nx=8 selft=0
-xql30 l2 l2 b2 VSS npn13G2 Nx=8 selft=0
-xql31 l2 l2 b2 VSS npn13G2 Nx=8 selft=0
-xnl b2 nb VSS VSS sg13_hv_nmos w=0.3u l=4u
-xcb2 b2 VSS cap_cmim w=4.5u l=4.5u                          $ holds b2 while ep moves
+* collector mirror
+* Wide devices in weak inversion hold the collectors within about 0.35 V of
+* VDD, so Q2 stays out of saturation at 85 C.
+xmd mirror mirror VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8   $ 5 um fingers, wider ones model a higher VSG
+xmo compare mirror VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+xidle mirror ARM VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* comparator pair, VDD against b2
-xqc0 cc VDD ep VSS npn13G2 Nx=1 selft=0
-xqc1 cc VDD ep VSS npn13G2 Nx=1 selft=0
-xqc2 cc VDD ep VSS npn13G2 Nx=1 selft=0
-xqr0 cr b2 ep VSS npn13G2 Nx=1 selft=0
-xqr1 cr b2 ep VSS npn13G2 Nx=1 selft=0
-xnt ep nb VSS VSS sg13_hv_nmos w=6.6u l=4u
-xcasc dc br cc VSS sg13_hv_nmos w=0.5u l=0.6u
-xcasr x br cr VSS sg13_hv_nmos w=0.5u l=0.6u
+* second stage
+* compare is high above the trip. xcompare, a tenth of xmd, pulls decide
+* high against a fifth of the Q1 current in xsink, so decide falls as soon
+* as the mirror output wins.
+xtap tail mirror VDD VDD sg13_lv_pmos w=4u l=0.5u           $ a tenth of xmd
+xtap_load tail tail VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xsink decide tail sink VSS sg13_lv_nmos w=1u l=0.13u
+xsink_enable sink ARM VSS VSS sg13_lv_nmos w=1u l=0.13u
+xcompare decide compare VDD VDD sg13_lv_pmos w=2u l=0.25u   $ small gate, compare moves on a few uA
 
-* falling-edge kick
-* A fast VDD drop pulls ep down through xqk, so xqr takes the tail at once.
-* On a rise xqk blocks, and xnk resets kk.
-xkickep VDD kk cap_cmim w=6.3u l=6.3u
-xqk ep ep kk VSS npn13G2 Nx=1 selft=0
-xnk kk nb VSS VSS sg13_hv_nmos w=0.6u l=4u
+* bad default
+* decide is pulled high with ARM low, and weakly at all times, because below
+* about 0.6 V the core decides nothing and leakage alone would set decide.
+xidle_decide decide ARM VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xkeep keep VSS VDD VDD sg13_lv_pmos w=0.15u l=80u           $ 50 nA at the trip, a fifth of the sink
+xkeep_near decide VSS keep VDD sg13_lv_pmos w=0.15u l=1u    $ keeps the long gate off decide
 
-* current comparison at x
-xpd dc dc VDDH VDDH sg13_hv_pmos w=0.5u l=1u                $ small, so the mirror follows within 0.2 us
-xmx x dc VDDH VDDH sg13_hv_pmos w=0.5u l=1u
-xns dc nb VSS VSS sg13_hv_nmos w=0.3u l=8u                 $ keeps dc near conduction
+* good on VDD
+xgood_p good decide VDD VDD sg13_lv_pmos w=0.5u l=0.5u      $ long L, less off-current
+xgood_n good decide VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* hysteresis
-xph hs m VDDH VDDH sg13_hv_pmos w=0.5u l=8u
-xphs x y hs VDDH sg13_hv_pmos w=0.3u l=0.5u
-
-* x clamps and class-B gain
-* x sits between the two clamps, so it moves about 0.2 V between states.
-* xp3 and xny each conduct only in their own state.
-xplo x x VDDH VDDH sg13_hv_pmos w=0.3u l=0.5u
-xpv1 n1 n1 VDDH VDDH sg13_hv_pmos w=0.3u l=0.5u
-xpv2 vg vg n1 VDDH sg13_hv_pmos w=0.3u l=0.5u
-xnvg vg nb VSS VSS sg13_hv_nmos w=0.3u l=8u
-xpf f2 vg x VDDH sg13_hv_pmos w=0.3u l=0.5u
-xnfd f2 f2 VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-xp3 y x VDDH VDDH sg13_hv_pmos w=1.5u l=0.5u
-xny y f2 VSS VSS sg13_hv_nmos w=0.6u l=0.6u
-xyc VDDH y cap_cmim w=1u l=1u                              $ y follows a VDDH ramp, so SAFE_H starts high
+* VDD-bad node on VDDH
+* hold is pulled down only through xcascode, whose gate on VDD keeps VDDH
+* off the lv device and opens with VDD absent.
+xpull hold VSS VDDH VDDH sg13_hv_pmos w=0.3u l=40u          $ 0.5 to 1.4 uA
+xfollow VDDH hold cap_cmim w=3u l=3u                         $ hold follows a fast VDDH ramp
+xcascode hold VDD cascode VSS sg13_hv_nmos w=0.6u l=0.6u
+xdown cascode good VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * VDD-bad buffer
-xb1p yb y VDDH VDDH sg13_hv_pmos w=0.3u l=1u                $ low threshold, y swings less
-xb1n yb y VSS VSS sg13_hv_nmos w=1u l=0.6u
-xb2p vdd_bad yb VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u
-xb2n vdd_bad yb VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+xbuffer1p hold_b hold VDDH VDDH sg13_hv_pmos w=0.3u l=1u   $ low threshold, flips early as hold rises
+xbuffer1n hold_b hold VSS VSS sg13_hv_nmos w=1u l=0.6u
+xbuffer2p vdd_bad hold_b VDDH VDDH sg13_hv_pmos w=0.6u l=0.5u
+xbuffer2n vdd_bad hold_b VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 
 * ARM shifter and SAFE_H driver
 xarm ARM vdd_bad arm_h arm_hb VDD VDDH VSS level_shifter
@@ -92,4 +139,10 @@ xsafe1p safe_b arm_hb VDDH VDDH sg13_hv_pmos w=1u l=0.5u
 xsafe1n safe_b arm_hb VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 xsafe2p SAFE_H safe_b VDDH VDDH sg13_hv_pmos w=8u l=0.5u
 xsafe2n SAFE_H safe_b VSS VSS sg13_hv_nmos w=4u l=0.6u
+
+* SAFE_H start on a fast VDDH ramp
+* Below about 1 V the hv devices are off, so the two capacitors hold SAFE_H
+* near VDDH and safe_b near VSS until the driver takes over.
+xsafe_follow VDDH SAFE_H cap_cmim w=6u l=6u
+xsafe_low safe_b VSS cap_cmim w=3u l=3u
 .ends vdd_monitor
