@@ -152,3 +152,33 @@ and the change that fixed it. The bench and corner name the run that showed it.
    * - vdd_monitor, block testbench, tt, 10 mismatch samples
      - The rising trip spread from 0.890 to 1.034 V, two samples rose above 1.0 V and one missed its falling trip at one temperature. Each HBT instance has its own 10 % area spread and the stack sums eight single-unit junctions.
      - Open. More units per junction, at the cost of settling time.
+   * - vdd_monitor, block testbench, five corners
+     - The detector of the rows above ran on nanoamps at all times, so every node behind the kit's rhigh resistors slewed over microseconds, and its bias from VDDH exceeded the standby allocation.
+     - The detector is now a bandgap comparison of VDD (npn13G2 bases on VDD, 4 against 32 units, equal rhigh segments) biased at 1 to 3 uA a collector only while ARM is high, so its bias leaves the standby budget. A VDDH node pulled up by about 1 uA and pulled down through an hv cascode with its gate on VDD drives SAFE_H.
+   * - vdd_monitor, block testbench, every corner
+     - The old testbench stored the top of each supply as a vector named vdd or vddh. ngspice names node vectors by their node, so this replaced the node voltages with a scalar, and the SAFE_H follow, release and brown-out figures that used them afterwards were computed on that scalar.
+     - The supply tops are named vdd_top and vddh_top. Vectors that a later run needs are set again after each tran, because a vector made before tran stays in the previous plot.
+   * - vdd_monitor, trip sweep with ARM on VDD, tt, 27 C
+     - With VDD at 0.5 V the internal good signal rose to VDD. The enable switch, with its gate at 0.5 V, passed almost no current, so the core and the second stage carried leakage only and decide floated low. SAFE_H stayed high only because the hv cascode was still off.
+     - A weak always-on PMOS (0.15 um by 80 um, reached through a short device) holds decide high, and ARM low pulls it high at once.
+   * - vdd_monitor, block testbench, tt, -40 C
+     - On the 20 us ramp SAFE_H released at 1.007 V against a static rising trip of 0.956 V, and a brown-out took 340 ns. The core gives about 3 nA of collector difference per mV of VDD at 0.7 uA, and the compare node carried about 300 fF, most of it the 20 um2 gate of the second stage.
+     - Core current doubled (2 um wide segments), second-stage gate cut to 0.5 um2, and the second-stage threshold set near the mirror level. The release on the ramp now comes 15 to 25 mV above the static trip.
+   * - vdd_monitor, block testbench, tt, 85 C
+     - The rising trip fell to 0.889 V against 0.919 V for the core alone. Q2 saturated before the second stage switched, because the 40 um single-finger lv PMOS of the mirror needed 0.44 V of VSG at 2.5 uA and 85 C, about 0.15 V more than the same width in 5 um fingers.
+     - The mirror devices are 40 um in eight 5 um fingers with L of 0.5 um, which keeps Q2 at 0.14 V or more of collector-emitter voltage at the decision.
+   * - vdd_monitor, block testbench, tt, -40 C, and ff, 85 C
+     - Standby current from VDD was 23 nA at tt, -40 C, still falling 40 us after ARM fell, as the mirror's 1 pF of gate recharged through its own subthreshold current. At ff, 85 C it was 27.5 nA, 14 nA of it in a long-L lv NMOS sink held at zero gate voltage, 3.9 nA in a clamp from the compare node and 2.5 nA in a minimum-L lv PMOS.
+     - A switch pulls the mirror to VDD while ARM is low. lv NMOS that are off in standby use the minimum L (the kit's lowest off-current, 1.9 nA/um at ff, 85 C against 12 nA/um at L of 1 um), lv PMOS that are off use a long L, the sink sits under an ARM switch and the clamp is removed. Standby is now about 1 nA at tt, 27 C and 8 nA at ff, 85 C.
+   * - vdd_monitor, block testbench, tt and ss, -40 C, 0.2 us VDDH ramp
+     - With VDD at 0, SAFE_H lagged VDDH by 0.65 V (tt) just above 1 V. Below about 1 V at -40 C the hv devices of the buffer, the ARM shifter and the driver are off, and the driver's gate (safe_b) rode up with VDDH on its own gate capacitance.
+     - A 55 fF MIM from safe_b to VSS holds the driver's gate low, so SAFE_H follows VDDH as soon as the driver conducts, within 5 mV once VDDH passes 1 V. A 55 fF MIM from VDDH to SAFE_H also worked, but see the next entry.
+   * - vdd_monitor, powerup testbench, tt and fs (20 us ramp), fs and sf (0.2 us ramp), ss (20 us ramp)
+     - Runs stopped with 'timestep too small' at the SAFE_H release or at the SEL_L0 fall, naming the package node vddh_bond or an npn13G2 of the detector. Each small change of the block moved the stop to another corner. Three causes were separated by single changes. A 55 fF MIM from VDDH to SAFE_H fed the SAFE_H fall into the package, a 4 um pull-down made that fall sub-nanosecond, and the hysteresis switch on good closed a regenerative loop (decide, good, R1, compare) in a few nanoseconds.
+     - The VDDH-to-SAFE_H MIM is removed, the SAFE_H pull-down is 0.6 um wide, the hysteresis switch takes a late copy of good through a weak inverter, and compare, decide and good carry their wire loads (10, 5 and 5 fF). With all four, every powerup run at the five corners ran through.
+   * - vdd_monitor, block testbench, sf, 27 C, 20 us ramp
+     - The slow run stopped with 'timestep too small' at the internal node of the ARM buffer during the 0.1 us VDD dip, where its step limit is 100 ns. No trip was found, so the run printed a rising trip of 9 V and a falling trip of 0 V.
+     - The slow run no longer dips VDD. The brown-out is timed in the fast run, with a 10 ns step limit.
+   * - vdd_monitor, powerup testbench, five corners, old fsource
+     - SAFE_H now releases 0.03 to 0.11 us after VDD reaches 1.0 V, while the testbench still holds SEL_L0 high for 1 us after FS_EN falls. The program gate of link L0 then rises in about 2 ns, and its 90 um program NMOS couples the edge into FN_L0, so 197 to 302 uA flows through the intact link for about 1 ns (powerup_link). The same event adds about 1300 time points, and a powerup run takes 128 to 141 CPU s.
+     - Open. The old detector held SAFE_H until SEL had fallen, which hid the edge. The program-gate edge belongs to the slice and fsource.

@@ -86,7 +86,7 @@ xr1_24 r1_24 r1_25 VSS rhigh w=2u l=3u
 xr1_25 r1_25 hyst VSS rhigh w=2u l=3u
 xr1_26 hyst r1_27 VSS rhigh w=2u l=3u
 xr1_27 r1_27 foot VSS rhigh w=2u l=3u
-xhyst hyst good foot VSS sg13_lv_nmos w=4u l=0.13u          $ 0.2 kohm against the shorted 4.3 kohm
+xhyst hyst good_late foot VSS sg13_lv_nmos w=4u l=0.13u     $ 0.2 kohm against the shorted 4.3 kohm
 
 * enable
 xenable foot ARM VSS VSS sg13_lv_nmos w=1u l=0.13u          $ 1 kohm in 60 kohm, least off-current at short L
@@ -119,6 +119,21 @@ xkeep_near decide VSS keep VDD sg13_lv_pmos w=0.15u l=1u    $ keeps the long gat
 xgood_p good decide VDD VDD sg13_lv_pmos w=0.5u l=0.5u      $ long L, less off-current
 xgood_n good decide VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
+* late copy for the hysteresis switch
+* The switch closes about 10 ns after good rises. Closing it at once made a
+* regenerative loop fast enough to stop the power-up testbench with
+* 'timestep too small'.
+xgood_bp good_b good VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+xgood_bn good_b good VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xlate_p good_late good_b VDD VDD sg13_lv_pmos w=0.15u l=1u   $ weak, slow edge
+xlate_n good_late good_b VSS VSS sg13_lv_nmos w=0.15u l=1u
+
+* wire loads
+* compare and emit2 run along the 32 Q2 units.
+xwire_compare compare VSS cparasitic c=10f
+xwire_decide decide VSS cparasitic c=5f
+xwire_good good VSS cparasitic c=5f
+
 * VDD-bad node on VDDH
 * hold is pulled down only through xcascode, whose gate on VDD keeps VDDH
 * off the lv device and opens with VDD absent.
@@ -138,11 +153,11 @@ xarm ARM vdd_bad arm_h arm_hb VDD VDDH VSS level_shifter
 xsafe1p safe_b arm_hb VDDH VDDH sg13_hv_pmos w=1u l=0.5u
 xsafe1n safe_b arm_hb VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 xsafe2p SAFE_H safe_b VDDH VDDH sg13_hv_pmos w=8u l=0.5u
-xsafe2n SAFE_H safe_b VSS VSS sg13_hv_nmos w=4u l=0.6u
+xsafe2n SAFE_H safe_b VSS VSS sg13_hv_nmos w=0.6u l=0.6u    $ a few ns fall, softer on the VDDH package
 
 * SAFE_H start on a fast VDDH ramp
-* Below about 1 V the hv devices are off, so the two capacitors hold SAFE_H
-* near VDDH and safe_b near VSS until the driver takes over.
-xsafe_follow VDDH SAFE_H cap_cmim w=6u l=6u
-xsafe_low safe_b VSS cap_cmim w=3u l=3u
+* Below about 1 V at -40 C the hv devices are off and the driver's gate
+* rides up with VDDH. The capacitor holds safe_b low, so the driver follows
+* VDDH as soon as it can conduct.
+xsafe_low safe_b VSS cap_cmim w=6u l=6u
 .ends vdd_monitor

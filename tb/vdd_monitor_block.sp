@@ -2,6 +2,8 @@ vdd_monitor block testbench
 
 * timing
 .param ramp=20u
+.param dip_depth=1
+.param dip_low={vdd - dip_depth * (vdd - 0.8)}
 .param vdd_start={ramp + 1.5u}
 .param vdd_up={vdd_start + ramp}
 .param arm_off={vdd_up + 5u}
@@ -14,8 +16,8 @@ vdd_monitor block testbench
 
 * supplies
 vvddh VDDH 0 pwl(0 0 {ramp} {vddh})
-vvdd VDD 0 pwl(0 0 {vdd_start} 0 {vdd_up} {vdd} {dip} {vdd} {dip + 0.1u} 0.8
-+ {dip + 2.1u} 0.8 {dip + 2.2u} {vdd} {sweep} {vdd} {sweep_top} 1.02 {sweep_low} 0.83
+vvdd VDD 0 pwl(0 0 {vdd_start} 0 {vdd_up} {vdd} {dip} {vdd} {dip + 0.1u} {dip_low}
++ {dip + 2.1u} {dip_low} {dip + 2.2u} {vdd} {sweep} {vdd} {sweep_top} 1.02 {sweep_low} 0.83
 + {sweep_end} 1.02 {sweep_end + 10u} {vdd})
 vsense_vdd VDD VDD_DUT 0
 vsense_vddh VDDH VDDH_DUT 0
@@ -24,7 +26,7 @@ vsense_vddh VDDH VDDH_DUT 0
 * The ARM source repeats the VDD shape, so the buffer input never rises
 * above its supply.
 varm ARM_IN 0 pwl(0 0 {vdd_start} 0 {vdd_up} {vdd} {arm_off} {vdd} {arm_off + 2n} 0
-+ {arm_on} 0 {arm_on + 2n} {vdd} {dip} {vdd} {dip + 0.1u} 0.8 {dip + 2.1u} 0.8
++ {arm_on} 0 {arm_on + 2n} {vdd} {dip} {vdd} {dip + 0.1u} {dip_low} {dip + 2.1u} {dip_low}
 + {dip + 2.2u} {vdd} {sweep} {vdd} {sweep_top} 1.02 {sweep_low} 0.83 {sweep_end} 1.02
 + {sweep_end + 10u} {vdd})
 xdrive_arm ARM ARM_IN VDD 0 sg13g2_buf_1
@@ -76,7 +78,12 @@ foreach celsius -40 27 85
       set label = fast
     end
     echo "$label ramps at $celsius C"
+    * dip VDD in the fast run only, where the step suits its 0.1 us edges
     alterparam ramp={$ramp_ns}n
+    alterparam dip_depth=0
+    if $ramp_ns lt 1000
+      alterparam dip_depth=1
+    end
     reset
     option temp=$celsius
 
