@@ -175,7 +175,7 @@ and the change that fixed it. The bench and corner name the run that showed it.
      - A 55 fF MIM from safe_b to VSS holds the driver's gate low, so SAFE_H follows VDDH as soon as the driver conducts, within 5 mV once VDDH passes 1 V. A 55 fF MIM from VDDH to SAFE_H also worked, but see the next entry.
    * - vdd_monitor, powerup testbench, tt and fs (20 us ramp), fs and sf (0.2 us ramp), ss (20 us ramp)
      - Runs stopped with 'timestep too small' at the SAFE_H release or at the SEL_L0 fall, naming the package node vddh_bond or an npn13G2 of the detector. Each small change of the block moved the stop to another corner. Three causes were separated by single changes. A 55 fF MIM from VDDH to SAFE_H fed the SAFE_H fall into the package, a 4 um pull-down made that fall sub-nanosecond, and the hysteresis switch on good closed a regenerative loop (decide, good, R1, compare) in a few nanoseconds.
-     - The VDDH-to-SAFE_H MIM is removed, the SAFE_H pull-down is 0.6 um wide, the hysteresis switch takes a late copy of good through a weak inverter, and compare, decide and good carry their wire loads (10, 5 and 5 fF). With all four, every powerup run at the five corners ran through.
+     - The VDDH-to-SAFE_H MIM is removed, the SAFE_H pull-down is 0.6 um wide, the hysteresis switch takes a late copy of good through a weak inverter, and compare, emit2, decide and good carry their wire loads (10, 10, 5 and 5 fF). With all four, every powerup run at the five corners ran through. The stop depends on the order of the matrix, so a copy of the testbench with the detector placed elsewhere in the netlist stopped where signoff's order ran through, and the other way round.
    * - vdd_monitor, block testbench, sf, 27 C, 20 us ramp
      - The slow run stopped with 'timestep too small' at the internal node of the ARM buffer during the 0.1 us VDD dip, where its step limit is 100 ns. No trip was found, so the run printed a rising trip of 9 V and a falling trip of 0 V.
      - The slow run no longer dips VDD. The brown-out is timed in the fast run, with a 10 ns step limit.

@@ -92,7 +92,7 @@ xhyst hyst good_late foot VSS sg13_lv_nmos w=4u l=0.13u     $ 0.2 kohm against t
 xenable foot ARM VSS VSS sg13_lv_nmos w=1u l=0.13u          $ 1 kohm in 60 kohm, least off-current at short L
 
 * collector mirror
-* Wide devices in weak inversion hold the collectors within about 0.35 V of
+* Wide devices in weak inversion hold the collectors 0.25 to 0.45 V below
 * VDD, so Q2 stays out of saturation at 85 C.
 xmd mirror mirror VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8   $ 5 um fingers, wider ones model a higher VSG
 xmo compare mirror VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
@@ -128,16 +128,16 @@ xgood_bn good_b good VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xlate_p good_late good_b VDD VDD sg13_lv_pmos w=0.15u l=1u   $ weak, slow edge
 xlate_n good_late good_b VSS VSS sg13_lv_nmos w=0.15u l=1u
 
-* wire loads
-* compare and emit2 run along the 32 Q2 units.
+* wire loads, compare and emit2 along the Q2 array
 xwire_compare compare VSS cparasitic c=10f
+xwire_emit2 emit2 VSS cparasitic c=10f
 xwire_decide decide VSS cparasitic c=5f
 xwire_good good VSS cparasitic c=5f
 
 * VDD-bad node on VDDH
 * hold is pulled down only through xcascode, whose gate on VDD keeps VDDH
 * off the lv device and opens with VDD absent.
-xpull hold VSS VDDH VDDH sg13_hv_pmos w=0.3u l=40u          $ 0.5 to 1.4 uA
+xpull hold VSS VDDH VDDH sg13_hv_pmos w=0.3u l=40u          $ 0.6 to 1.2 uA
 xfollow VDDH hold cap_cmim w=3u l=3u                         $ hold follows a fast VDDH ramp
 xcascode hold VDD cascode VSS sg13_hv_nmos w=0.6u l=0.6u
 xdown cascode good VSS VSS sg13_lv_nmos w=0.3u l=0.13u
