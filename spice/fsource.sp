@@ -40,7 +40,7 @@ xdownsp down_off gate_down VDDH VDDH sg13_hv_pmos w=0.3u l=15u $ trips near 40 u
 
 * pull-up gate drive
 xupoffs up_off_r rise VDDH VDDH sg13_hv_pmos w=2u l=0.5u
-xupoffr gate_up up_off_r VSS rppd w=0.5u l=72u                  $ Vsg over R, intact-link fall under 10 V/us
+xupoffr gate_up up_off_r VSS rppd w=0.5u l=60u                  $ Vsg over R sets the fall slope
 xupref up_ref_r rise_b VDDH VDDH sg13_hv_pmos w=2u l=0.5u
 xupfeed up_ref_r up_clamp VSS rppd w=0.5u l=31u                  $ feeds the clamp at 3.0 V
 xupclampp up_clamp_mid up_clamp_mid up_clamp up_clamp sg13_hv_pmos w=10u l=0.5u  $ pull-up threshold sets the slope
@@ -55,30 +55,91 @@ xupstep2 up_step_r rise_step VSS VSS sg13_hv_nmos w=2u l=0.6u
 xupstepr up_step up_step_r VSS rppd w=0.5u l=38u
 xupmiller gate_up FSOURCE cap_cmim w=45u l=45u                  $ 3 pF, sets the slope with the drive current
 
+* pull-up clamp, on after the fall or under SAFE_SLICE
+xclamponp1 clamp_on fall_b quiet quiet sg13_hv_pmos w=1u l=0.5u
+xclamponp2 clamp_on slice_b quiet quiet sg13_hv_pmos w=1u l=0.5u
+xclamponn1 clamp_on fall_b clamp_on_mid VSS sg13_hv_nmos w=1u l=0.6u
+xclamponn2 clamp_on_mid slice_b VSS VSS sg13_hv_nmos w=1u l=0.6u
+xclamprel clamp_gate clamp_on VDDH VDDH sg13_hv_pmos w=2u l=0.5u   $ releases before the rise step starts
+xclampdis clamp_dis_r clamp_on VSS VSS sg13_hv_nmos w=1u l=0.6u
+xclampdisr clamp_gate clamp_dis_r VSS rppd w=0.5u l=150u          $ with the cap, a 30 ns turn-on
+xclampcap clamp_gate VSS cap_cmim w=16u l=16u
+xclamp gate_up clamp_gate VDDH VDDH sg13_hv_pmos w=4u l=0.5u        $ holds the gate against the pull-down's Miller current
+
+* pull-down start, once the clamp conducts
+xdowngop down_go clamp_gate quiet quiet sg13_hv_pmos w=1u l=0.5u
+xdowngon down_go clamp_gate VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+xdownbp down_b down_go quiet quiet sg13_hv_pmos w=1u l=0.5u
+xdownbn down_b down_go VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+
 * pull-down gate drive
-xdownfast gate_down fall_b down_edge VSS sg13_hv_nmos w=4u l=0.6u
-xdownedge down_edge down_edge VSS VSS sg13_hv_nmos w=4u l=0.6u   $ fast only down to the threshold
-xdownoff gate_down fall_b VSS VSS sg13_hv_nmos w=0.5u l=1u          $ slow below it, the Miller cap kicks FSOURCE
-xdownons down_on_r fall_b VDDH VDDH sg13_hv_pmos w=2u l=0.5u
+xdownfast gate_down down_b down_edge VSS sg13_hv_nmos w=8u l=0.6u   $ also discharges the lift capacitor
+xdownedge down_edge down_edge VSS VSS sg13_hv_nmos w=8u l=0.6u   $ fast only down to the threshold
+xdownoff gate_down down_b VSS VSS sg13_hv_nmos w=0.5u l=1u          $ slow below it, the Miller cap kicks FSOURCE
+xdownons down_on_r down_b VDDH VDDH sg13_hv_pmos w=2u l=0.5u
 xdownonr down_on_r gate_down VSS rppd w=0.5u l=200u               $ slows the last volt, where the fuse nodes are largest
 xdownmiller gate_down FSOURCE cap_cmim w=45u l=45u
+xdownlift VDDH gate_down cap_cmim w=36u l=36u                     $ 2 pF, the pull-down conducts early in a VDDH ramp
+
+* pull-down step to the edge of conduction
+xedgep edge_low gate_down quiet quiet sg13_hv_pmos w=0.3u l=20u
+xedgen edge_low gate_down VSS VSS sg13_hv_nmos w=16u l=0.6u       $ trips just below the plateau of the pull-down
+xedgeip edge_high edge_low quiet quiet sg13_hv_pmos w=0.5u l=0.5u
+xedgein edge_high edge_low VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+xedges1 edge_mid down_b VDDH VDDH sg13_hv_pmos w=1u l=1.5u
+xedges2 gate_down edge_high edge_mid VDDH sg13_hv_pmos w=1u l=1.5u $ about 50 ns to the edge
+
+* pull-down boost once the gate is past its plateau
+xboostp boost_b gate_down quiet quiet sg13_hv_pmos w=0.3u l=10u
+xboostn boost_b gate_down boost_lift VSS sg13_hv_nmos w=4u l=0.6u
+xboostlift boost_lift boost_lift VSS VSS sg13_hv_nmos w=4u l=0.6u   $ trips near two thresholds, above any plateau
+xboosts1 boost_mid down_b VDDH VDDH sg13_hv_pmos w=2u l=0.5u
+xboosts2 gate_down boost_b boost_mid VDDH sg13_hv_pmos w=2u l=0.5u
+
+* pull-down hold under SAFE_SLICE
+xholds hold_r slice_b VDDH VDDH sg13_hv_pmos w=2u l=0.5u
+xholdr hold_r gate_down VSS rppd w=0.5u l=200u                    $ no faster than the normal turn-on
 
 * switch
 xdecouple VDDH VSS cap_cmim w=80u l=80u                          $ 10 pF, slows the package ringing
+xrailcap FSOURCE VSS cap_cmim w=58u l=58u                        $ 5 pF, less of a VDDH ramp couples into FSOURCE
 xpullup FSOURCE gate_up VDDH VDDH sg13_hv_pmos w=500u l=0.5u ng=50   $ little overdrive at the link current
 xpulldown FSOURCE gate_down VSS VSS sg13_hv_nmos w=400u l=0.6u ng=40 $ read drop under 6 ohm
 
-* slice safe signal
-xslice1p slice_b SAFE_H VDDH VDDH sg13_hv_pmos w=1u l=0.5u
-xslice1n slice_b SAFE_H VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+* pull-down fully on
+xfullp down_part gate_down VDDH VDDH sg13_hv_pmos w=2u l=0.5u
+xfulln down_part quiet VSS VSS sg13_hv_nmos w=0.3u l=20u          $ trips within a threshold of VDDH
+
+* pulse latch, set by the enable, cleared once the pull-down is fully on
+xpulsep1 pulse_mid enable quiet quiet sg13_hv_pmos w=2u l=0.5u
+xpulsep2 pulse_b pulse pulse_mid quiet sg13_hv_pmos w=2u l=0.5u
+xpulsep3 pulse_b down_part pulse_mid quiet sg13_hv_pmos w=2u l=0.5u
+xpulsen1 pulse_b enable VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+xpulsen2 pulse_b pulse pulse_hold VSS sg13_hv_nmos w=0.5u l=0.6u
+xpulsen3 pulse_hold down_part VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+xpulseip pulse pulse_b quiet quiet sg13_hv_pmos w=0.5u l=0.5u
+xpulsein pulse pulse_b VSS VSS sg13_hv_nmos w=1u l=0.6u
+xpulsecap pulse VSS cap_cmim w=5u l=5u                           $ with the strong NMOS, clear after a VDDH ramp
+
+* slice safe signal, in a pulse only once the fall has completed
+* Releasing the program gates as soon as the pull-up is sensed off leaves
+* FSOURCE floating between two devices that are both off, and the gates'
+* fall then kicks the unselected links, so SAFE_SLICE waits for the pulse latch.
+xslice1p1 slice_b SAFE_H VDDH VDDH sg13_hv_pmos w=1u l=0.5u
+xslice1p2 slice_b pulse_b VDDH VDDH sg13_hv_pmos w=1u l=0.5u
+xslice1n1 slice_b SAFE_H slice_mid VSS sg13_hv_nmos w=1u l=0.6u
+xslice1n2 slice_mid pulse_b VSS VSS sg13_hv_nmos w=1u l=0.6u
 xslice2p SAFE_SLICE slice_b VDDH VDDH sg13_hv_pmos w=8u l=0.5u   $ 0.5 pF of shifter inputs
 xslice2n SAFE_SLICE slice_b VSS VSS sg13_hv_nmos w=4u l=0.6u
+xslicelow slice_b VSS cap_cmim w=10u l=10u
+xslicehigh VDDH SAFE_SLICE cap_cmim w=20u l=20u                  $ SAFE_SLICE follows a VDDH ramp before its gates work
 
-* FSOURCE-low detector
-xlowsense low_sense FSOURCE VSS VSS sg13_hv_nmos w=20u l=0.6u   $ wide, trips near 0.5 V
-xlowload low_sense VSS VDD VDD sg13_lv_pmos w=0.15u l=10u
-xlow1p low_b low_sense VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xlow1n low_b low_sense VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* FS_LOW after the pull-down is fully on
+xlowsense low_settle down_part VSS VSS sg13_hv_nmos w=1u l=0.6u
+xlowload low_settle VSS VDD VDD sg13_lv_pmos w=0.15u l=10u        $ with the cap, the settle
+xlowcap low_settle VSS cap_cmim w=5u l=5u
+xlow1p low_b low_settle VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xlow1n low_b low_settle VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xlow2p FS_LOW low_b VDD VDD sg13_lv_pmos w=1u l=0.13u
 xlow2n FS_LOW low_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends fsource

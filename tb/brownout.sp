@@ -1,24 +1,36 @@
-Numelt VDD brown-out during a program pulse
+Numelt VDD brown-out inside a program pulse and between pulses
 
 .include spice/bit_slice.sp
 .include tb/efuse_model.sp
 
+* timing of one run
+* VDD dips to 0.8 V for 2 us from dip. The first pulse runs from enable_on to
+* enable_off and the second from enable2_on to enable2_off, each with SEL_L0
+* high from 0.1 us before it to 1.5 us after it, where the logic would drop
+* it two cycles after FS_LOW.
+.param dip=1.3u
+.param enable_on=0.3u enable_off=4.0u
+.param enable2_on=20u enable2_off=21u
+
 * supplies and package
-* VDD dips to 0.8 V for 2 us, 1 us into the pulse.
-vvdd VDD 0 pwl(0 {vdd} 1.3u {vdd} 1.4u 0.8 3.4u 0.8 3.5u {vdd})
+vvdd VDD 0 pwl(0 {vdd} {dip} {vdd} {dip + 0.1u} 0.8 {dip + 2.1u} 0.8 {dip + 2.2u} {vdd})
 vvddh VDDH_PKG 0 {vddh}
 rpackage VDDH_PKG VDDH_BOND 1
 lpackage VDDH_BOND VDDH 3n
 
 * logic outputs, from kit buffers on VDD
-* The enable and select sources follow the dip, as logic on VDD would.
+* The enable and select levels follow the dip, as logic on VDD would.
+vwindow_enable WINDOW_ENABLE 0 pwl(0 0 {enable_on} 0 {enable_on + 2n} 1 {enable_off} 1 {enable_off + 2n} 0
++ {enable2_on} 0 {enable2_on + 2n} 1 {enable2_off} 1 {enable2_off + 2n} 0)
+vwindow_select WINDOW_SELECT 0 pwl(0 0 {enable_on - 0.1u} 0 {enable_on - 98n} 1 {enable_off + 1.5u} 1
++ {enable_off + 1.502u} 0 {enable2_on - 0.1u} 0 {enable2_on - 98n} 1 {enable2_off + 1.5u} 1 {enable2_off + 1.502u} 0)
+benable SRC_FS_EN 0 v = v(VDD) * v(WINDOW_ENABLE)
+bselect SRC_SEL 0 v = v(VDD) * v(WINDOW_SELECT)
 xdrive_arm ARM VDD VDD 0 sg13g2_buf_1
 xdrive_enable FS_EN SRC_FS_EN VDD 0 sg13g2_buf_1
 xdrive_select SEL_L0 SRC_SEL VDD 0 sg13g2_buf_1
 xdrive_idle IDLE 0 VDD 0 sg13g2_buf_1
 xdrive_reset RST_N VDD VDD 0 sg13g2_buf_1
-venable SRC_FS_EN 0 pwl(0 0 0.3u 0 0.302u {vdd} 1.3u {vdd} 1.4u 0.8 3.4u 0.8 3.5u {vdd} 4.0u {vdd} 4.002u 0)
-vselect SRC_SEL 0 pwl(0 0 0.2u 0 0.202u {vdd} 1.3u {vdd} 1.4u 0.8 3.4u 0.8 3.5u {vdd} 4.5u {vdd} 4.502u 0)
 
 * switch and one bit pair
 xmonitor VDD VDDH 0 ARM SAFE_H vdd_monitor
@@ -31,62 +43,115 @@ xwire_low FS_LOW 0 cparasitic c=5f
 * rail and intact links, left link of bit 0 selected
 .include tb/pair_links.sp
 
+* Start the first-cut VDD-good detector from its good state, because its nA
+* nodes can make the operating point fail. Nodes that a detector lacks are
+* ignored.
+.nodeset v(xmonitor.vdd_good)={vddh} v(xmonitor.vdd_bad)=0
+
 .option method=gear
 
 .control
 set num_threads=1
-save v(VDD) v(FS_EN) v(SAFE_H) v(FSOURCE)
-save @n.xfsource.xpullup.nsg13_hv_pmos[ids] @n.xfsource.xpulldown.nsg13_hv_nmos[ids]
-foreach link l0 r0 l1 r1
-  save v.xlink_{$link}.vsense#branch v(xlink_{$link}.open)
+let unselected_worst = 0
+let overlap_worst = 0
+
+* Run the dip in a pulse, then the dip between two pulses. Save again after
+* every reset, because after a reset ngspice otherwise returns stale device
+* currents.
+set labels = ( pulse idle )
+foreach index 1 2
+  set label = $labels[$index]
+  if $index eq 1
+    echo "brown-out during a pulse on the left link of bit 0"
+    alterparam dip=1.3u
+    alterparam enable_on=0.3u
+    alterparam enable_off=4.0u
+    alterparam enable2_on=20u
+    alterparam enable2_off=21u
+    let stop = 6u
+  else
+    echo "brown-out between two pulses on the left link of bit 0"
+    alterparam dip=2.7u
+    alterparam enable_on=0.3u
+    alterparam enable_off=1.0u
+    alterparam enable2_on=5.3u
+    alterparam enable2_off=6.0u
+    let stop = 7.6u
+  end
+  reset
+  save v(VDD) v(FS_EN) v(SEL_L0) v(SAFE_H) v(FSOURCE) v(FS_LOW)
+  save @n.xfsource.xpullup.nsg13_hv_pmos[ids] @n.xfsource.xpulldown.nsg13_hv_nmos[ids]
+  foreach link l0 r0 l1 r1
+    save v.xlink_{$link}.vsense#branch v(xlink_{$link}.open)
+  end
+  tran 2n $&stop 0 5n
+  rusage totaltime
+  let last = length(time) - 1
+  let half = v(VDD)[0] / 2
+  meas tran dip_start when v(VDD)=1.0 fall=1
+  meas tran dip_end when v(VDD)=1.0 rise=1
+
+  * unselected links over the run
+  let unselected = 0
+  foreach link r0 l1 r1
+    let current = vecmax(abs(v.xlink_{$link}.vsense#branch))
+    let unselected = unselected + (current - unselected) * (current gt unselected)
+  end
+  let unselected_ua = unselected * 1e6
+  echo "unselected_{$label}_ua = $&unselected_ua"
+
+  * pull-up and pull-down conducting together
+  let pullup = abs(@n.xfsource.xpullup.nsg13_hv_pmos[ids])
+  let pulldown = abs(@n.xfsource.xpulldown.nsg13_hv_nmos[ids])
+  let both = pullup + (pulldown - pullup) * (pulldown lt pullup)
+  let overlap = vecmax(both) * 1e6
+  echo "overlap_{$label}_ua = $&overlap"
+
+  * FSOURCE jump in the dip
+  * End the window where the selected link starts to open, because an opening
+  * link lifts FSOURCE as well.
+  let opening = (v(xlink_l0.open) gt 1m)
+  let open_start = vecmin(opening * time + (1 - opening) * 1)
+  let window_end = dip_end + (open_start - dip_end) * (open_start lt dip_end)
+  let dip_window = (time ge dip_start) * (time le window_end)
+  meas tran fsource_before find v(FSOURCE) at=$&dip_start
+  let fsource_jump_mv = (vecmax(v(FSOURCE) * dip_window) - fsource_before) * 1e3
+  echo "fsource_jump_{$label}_mv = $&fsource_jump_mv"
+
+  * unselected links and SAFE_H during the dip
+  let in_dip = (time ge dip_start) * (time le dip_end)
+  let unselected = 0
+  foreach link r0 l1 r1
+    let current = vecmax(abs(v.xlink_{$link}.vsense#branch) * in_dip)
+    let unselected = unselected + (current - unselected) * (current gt unselected)
+  end
+  let unselected_dip_ua = unselected * 1e6
+  echo "unselected_dip_{$label}_ua = $&unselected_dip_ua"
+  let safe_dip_v = vecmax(v(SAFE_H) * in_dip)
+  echo "safe_dip_{$label}_v = $&safe_dip_v"
+
+  * FS_LOW at every SEL fall, which the logic waits for
+  meas tran select_fall when v(SEL_L0)=$&half fall=1
+  meas tran low_at_fall find v(FS_LOW) at=$&select_fall
+  let low_at_select = low_at_fall gt half
+  if $index eq 2
+    meas tran select_fall when v(SEL_L0)=$&half fall=2
+    meas tran low_at_fall find v(FS_LOW) at=$&select_fall
+    let low_at_select = low_at_select * (low_at_fall gt half)
+  end
+  echo "fs_low_at_select_{$label} = $&low_at_select"
+
+  * selected link at the end
+  let state = v(xlink_l0.open)
+  let selected_opened = state[last] gt 0.5
+  echo "selected_opened_{$label} = $&selected_opened"
+
+  let unselected_worst = unselected_worst + (unselected_ua - unselected_worst) * (unselected_ua gt unselected_worst)
+  let overlap_worst = overlap_worst + (overlap - overlap_worst) * (overlap gt overlap_worst)
 end
-echo "brown-out during a pulse on the left link of bit 0"
-tran 2n 5.5u 0 5n
-rusage all
-let last = length(v(VDD)) - 1
 
-* unselected links over the run
-let unselected = 0
-foreach link r0 l1 r1
-  let current = vecmax(abs(v.xlink_{$link}.vsense#branch))
-  let unselected = unselected + (current - unselected) * (current gt unselected)
-end
-let unselected_max_ua = unselected * 1e6
-echo "unselected_max_ua = $&unselected_max_ua"
-
-* pull-up and pull-down conducting together
-let pullup = abs(@n.xfsource.xpullup.nsg13_hv_pmos[ids])
-let pulldown = abs(@n.xfsource.xpulldown.nsg13_hv_nmos[ids])
-let both = pullup + (pulldown - pullup) * (pulldown lt pullup)
-let overlap_ua = vecmax(both) * 1e6
-echo "overlap_ua = $&overlap_ua"
-
-* FSOURCE jump at the dip
-* End the window where the selected link starts to open, because an opening
-* link lifts FSOURCE as well.
-let opening = (v(xlink_l0.open) gt 1m)
-let open_start = vecmin(opening * time + (1 - opening) * 1)
-let window_end = 3.5u + (open_start - 3.5u) * (open_start lt 3.5u)
-let dip = (time ge 1.3u) * (time le window_end)
-meas tran fsource_before find v(FSOURCE) at=1.3u
-let fsource_jump_mv = (vecmax(v(FSOURCE) * dip) - fsource_before) * 1e3
-echo "fsource_jump_mv = $&fsource_jump_mv"
-
-* unselected links and SAFE_H during the dip
-let in_dip = (time ge 1.3u) * (time le 3.5u)
-let unselected = 0
-foreach link r0 l1 r1
-  let current = vecmax(abs(v.xlink_{$link}.vsense#branch) * in_dip)
-  let unselected = unselected + (current - unselected) * (current gt unselected)
-end
-let unselected_dip_ua = unselected * 1e6
-echo "unselected_dip_ua = $&unselected_dip_ua"
-let safe_dip_v = vecmax(v(SAFE_H) * in_dip)
-echo "safe_dip_v = $&safe_dip_v"
-
-* selected link at the end
-let state = v(xlink_l0.open)
-let selected_opened = state[last] gt 0.5
-echo "selected_opened = $&selected_opened"
+* worst of both runs
+echo "unselected_max_ua = $&unselected_worst"
+echo "overlap_ua = $&overlap_worst"
 .endc
 .end

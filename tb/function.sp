@@ -74,7 +74,7 @@ if run_here gt 0
   save v(xcore.LOAD) v(xcore.FS_EN) v(xcore.VDD_SW) vvddh#branch
   save v(DOUT0) v(DOUT1) v(DOUT2) v(DOUT3) v(DOUT4) v(DOUT5) v(DOUT6) v(DOUT7)
   save v(DOUT8) v(DOUT9) v(DOUT10) v(DOUT11) v(DOUT12) v(DOUT13) v(DOUT14) v(DOUT15)
-  save v(xcore.xfsource.low_sense)
+  save v(xcore.xfsource.low_settle)
   save @n.xcore.xfsource.xpullup.nsg13_hv_pmos[ids] @n.xcore.xfsource.xpulldown.nsg13_hv_nmos[ids]
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save v(xcore.xbit{$bit}.CL_L) v(xcore.xbit{$bit}.CL_R) v(xcore.xbit{$bit}.xload.CL_REF)
@@ -158,8 +158,8 @@ if run_here gt 0
 
   * lv terminals that an hv device can lift
   * These are the clamp sources and the isolation switches on them, the
-  * reference clamp source, the sense inputs and the FSOURCE-low sense node.
-  let lv_max = vecmax(abs(v(xcore.xfsource.low_sense)))
+  * reference clamp source, the sense inputs and the FS_LOW settle node.
+  let lv_max = vecmax(abs(v(xcore.xfsource.low_settle)))
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach node CL_L CL_R xload.CL_REF BL_L BL_R
       let level = vecmax(abs(v(xcore.xbit{$bit}.{$node})))
