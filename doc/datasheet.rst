@@ -219,8 +219,9 @@ Standby
 The logic, the StrongARM stages and the loads sit on VDD_SW behind an hv PMOS
 header that switches off after VALID. The block testbench of power_gate and the logic
 (``tb/power_gate_block.sp``) gives 0.07 nA at tt and 19 nA at ff, most of it
-the header. The fsource block testbench gives 1.6 nA at tt and 30.5 nA at ff,
-3.6 V. The whole-macro load testbench gives 8.67 nA at tt, 1.09 nA from VDD
+the header. The fsource block testbench gives 0.29 nA at tt
+(0.12 nA from VDDH, 0.17 nA from VDD) and 14.8 nA at ff, 3.6 V (10.3 and
+4.5 nA), for fsource alone without the VDD-good detector. The whole-macro load testbench gives 8.67 nA at tt, 1.09 nA from VDD
 and 7.57 nA from VDDH, averaged from 1.7 to 2 us with CLK stopped (run
 ``signoff sim tb/macro.toml load --corner tt``). At ff, 85 C it gives
 112.6 nA, 76.4 nA from VDD and 36.1 nA from VDDH (run

@@ -106,7 +106,7 @@ and the change that fixed it. The bench and corner name the run that showed it.
      - Open. The detector is being redesigned to trip between 0.85 and 1.0 V with hysteresis and no hold.
    * - fsource, powerup testbench, every corner
      - A 0.2 us VDDH ramp lifts FSOURCE to about 2.4 V while VDD is still 0, and the fuse nodes pass 2.5 to 3.5 uA through the unselected links. FSOURCE is back under 20 mV well within 1 us of VDDH reaching 3.0 V.
-     - Open. The 20 us ramp gives 0.24 to 0.38 uA.
+     - The pull-up gate is now clamped to VDDH under SAFE_SLICE (see the rows below). The 20 us ramp gave 0.24 to 0.38 uA.
    * - powerup testbench, tt
      - The SAFE_H release after the 20 us ramp stopped with "timestep too small" at the package node.
      - A 100 ns step limit, under which the testbench runs through at every corner in about one CPU minute a corner. An rshunt of 1e12 also ran through, but it adds 1 pA per volt on every node, next to a detector whose sense node moves on a few nA, so the testbench does not use it.
@@ -115,7 +115,7 @@ and the change that fixed it. The bench and corner name the run that showed it.
      - The measure looks for the FS_EN fall only after VDD starts to rise.
    * - fsource, brownout testbench, tt, fs and sf
      - A 2 us VDD dip to 0.8 V in a pulse never raises SAFE_H, so the pulse carries on and the link opens in the dip. Ending that pulse on the opened link then bounces FSOURCE between 0.1 and 2.1 V, with 11 to 15 uA in an unselected link and 118 to 210 uA of overlap.
-     - Open. It is the missing FSOURCE return without link current (design review R11 and S3), and the dip case of SAFE_H waits for the new detector.
+     - The pull-up gate clamp returns FSOURCE without link current (see the rows below). The dip case of SAFE_H waits for the new detector.
    * - modes testbench, tt, 5 ns step limit
      - The run stopped with "timestep too small" at the package node at 1.37 us, as FSOURCE rose in the first pulse.
      - A 0.5 ns step limit, under which the testbench runs through at fs (a 0.3 ns run gave the same figures within 0.5 %).
@@ -124,4 +124,43 @@ and the change that fixed it. The bench and corner name the run that showed it.
      - Open. At sf SAFE_H starts at 3.6 V from the operating point, and presetting the VDD-good detector with .ic is the next thing to try.
    * - fsource, modes testbench, fs
      - After a reset in a pulse, FSOURCE was 50.4 mV at the LOAD rise, because FS_LOW trips near 0.5 V and LOAD follows a cycle later. An unselected link passed 1.23 uA.
-     - Open. FS_LOW must assert only with FSOURCE within a few tens of mV of ground (design review R12).
+     - FS_LOW now follows the pull-down gate sensed near VDDH and a settle (see the rows below). The modes testbench has not been run again since.
+   * - fsource, block testbench, tt
+     - The overlap figures of every case after the first were the same 2.05e-5 uA, because after a reset ngspice kept returning the device currents of the first run.
+     - The testbench saves its vectors again after every reset.
+   * - fsource, block testbench, tt, SAFE_H in a pulse
+     - SAFE_SLICE followed SAFE_H as soon as the pull-up was sensed off. The program gate then fell in 2 ns while both switch devices were off, FSOURCE dipped 14 mV in 1 ns and rose 0.3 V as the pull-down gate came up, and an unselected link passed 2.8 uA.
+     - In a pulse SAFE_SLICE waits until the pulse latch clears, which is when the pull-down gate is sensed near VDDH.
+   * - fsource, block testbench, tt, pulse with no selected link
+     - At the strobe FSOURCE floats while the pull-down turns off and the rise step moves the pull-up gate by 0.64 V, so FSOURCE dipped to -0.41 V and an unselected link passed 2.5 uA. A slower slide of the pull-down gate (0.3/4 um) let the Miller current lift that gate during the rise, with 99 uA of overlap and 0.1 us more to 15 mA, and was dropped.
+     - The 5 pF capacitor from FSOURCE to VSS added for the power-up ramp brings it to 0.75 uA at tt and 0.90 uA at ff.
+   * - fsource, block testbench, tt
+     - With FS_LOW taken from the pull-down gate, FS_LOW came 1.4 to 1.6 us after the FS_EN fall, because the gate climbs its last 2 V through 104 kohm.
+     - Once the gate is two thresholds up, past any plateau, a PMOS pulls it the rest of the way to VDDH.
+   * - fsource, block testbench, fs
+     - FSOURCE took 1.04 us to stay under 20 mV after a fall on a 2 kohm link, because the pull-down gate started from 0 V behind the clamp's 40 ns turn-on, and the pull-up gate first needs 0.25 us to climb from 0 V to its plateau.
+     - The pull-down gate is stepped in about 50 ns to just below its threshold, the pull-up off resistor went from 72 to 60 um and the clamp turns on in 30 ns, which gives 0.86 to 0.89 us at fs.
+   * - fsource, block testbench, ff, pulse with no selected link
+     - The step of the pull-down gate to its threshold stopped with the pull-down at 276 uA, twice its plateau current, and FSOURCE fell at 25 V/us for 20 ns, with 1.07 uA in an unselected link.
+     - The sense device of the step was widened from 8 to 16 um, so the step stops nearer the plateau, and the step was slowed. The unselected link then passes 0.68 uA in the fall and 0.90 uA at most, at the strobe.
+   * - fsource, powerup testbench, tt
+     - With the clamp the 0.2 us ramp still gave 1.51 uA. Below about 1 V of VDDH nothing conducts, FSOURCE follows about half of the ramp through capacitance, the pull-up gate catches up once the clamp conducts, and the slices' program gates, lifted to 0.15 V, are pulled down when SAFE_SLICE resolves at 1.2 V. A 1 um clamp (1.55 uA), 2 pF from VDDH to the pull-up gate (1.54 uA and 24 ns more to 15 mA), 5 pF from FSOURCE to VSS alone (1.73 uA) and the SAFE_SLICE capacitors alone (1.42 uA) did not help enough.
+     - 5 pF from FSOURCE to VSS, 2 pF from VDDH to the pull-down gate, so the pull-down conducts early in the ramp, and capacitors that make SAFE_SLICE follow the ramp give 0.81 uA at tt. The lift capacitor cost 30 ns to 15 mA at fs, which an 8 um fast turn-off of the pull-down gate won back to 8 ns.
+   * - fsource, block testbench, sf, ff and tt
+     - The operating point failed in some cases (every case at sf, the intact-link cases at ff), and the transient operating point that follows left the first-cut VDD-good detector in its bad state, so SAFE_H never fell. Without the detector the operating point still failed but the transient one was right, and removing the unselected link or the selected link's program switch made it converge, so the failure lies in the matrix rather than the circuit. A node set of the detector's nodes, KLU, gmin of 1e-13, itl1 of 300 and rshunt 1e12 did not help in every case. A node set whose value is an expression stops ngspice with a syntax error when the node is missing, as it will be with a new detector.
+     - The block and brown-out testbenches set eighteen nodes of fsource to their idle levels as plain numbers (3.3 V or 0). The operating point then converged in every case at all five corners, without rshunt.
+   * - fsource, block testbench, tt and sf
+     - With gear and a 5 ns step limit the runs stopped with "timestep too small" at the package node at the FS_EN rise, and with the trapezoidal rule, a 2 ns print step and the 5 ns limit, as the pull-up started to conduct into the intact link.
+     - The trapezoidal rule with a 0.5 ns print step and a 5 ns limit. At fs and ff it gave the same figures as gear within 0.5 %.
+   * - fsource, block testbench, ff, SAFE_H in a pulse
+     - SAFE_H rising from the first-cut detector in 0.3 ns rang VDDH by 5 mV with 36 mA flowing, and FSOURCE with it, so an unselected link passed 1.08 uA. With the detector's output stage at 1 um and 0.5 um the same case gave 0.66 uA.
+     - Open, in the SAFE_H driver of vdd_monitor.
+   * - brownout testbench, fs
+     - SEL fell 0.5 us after FS_EN, while FSOURCE was still at 1.5 V on the link that had opened in the dip. The program gate's fall lifted FSOURCE to 2.2 V and an unselected link passed 11.5 uA. The logic drops SEL only two cycles after FS_LOW.
+     - The testbench drops SEL 1.5 us after FS_EN and prints FS_LOW at each SEL fall.
+   * - fsource, program testbench, tt
+     - After the sense of the pull-down step was widened to 16 um, the program testbench stopped with "timestep too small" at 0.382 us, as the rise started. The sense now switched at the same moment as the pull-down sensor and the rise step. The same circuit ran through at tt with a 0.1 ns print step, and the version with an 8 um sense ran through (0.363 us to 15 mA).
+     - While the pull-down turns off, a series PMOS cuts the sense's load and an NMOS holds its output low, so it switches only as the pull-down turns on. The testbench then ran through at tt (0.351 us). A first version cut the load alone and left the output floating, and the testbench then ran through at tt (0.362 us) but stopped at sf at 0.367 us, before the rise, with nothing switching.
+   * - powerup testbench, ff
+     - The largest link current was 1.0003 uA, a spike of about 0.1 ns in the selected link as SEL_L0 fell 1 us after FS_EN, while SAFE_H held the shifter. The shifter's input edge dips the program gate by 2.3 mV in 0.15 ns, and the program switch's overlap capacitance passes that into the link, with FSOURCE held at ground. The ramp itself gave 0.75 uA at ff.
+     - Open, in the slice's program gate drive.

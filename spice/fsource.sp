@@ -82,7 +82,11 @@ xdownmiller gate_down FSOURCE cap_cmim w=45u l=45u
 xdownlift VDDH gate_down cap_cmim w=36u l=36u                     $ 2 pF, the pull-down conducts early in a VDDH ramp
 
 * pull-down step to the edge of conduction
-xedgep edge_low gate_down quiet quiet sg13_hv_pmos w=0.3u l=20u
+* The sense is held low while the pull-down turns off, so that it does not
+* switch at the moment the rise starts.
+xedgeg edge_load down_b quiet quiet sg13_hv_pmos w=0.5u l=0.5u
+xedgep edge_low gate_down edge_load quiet sg13_hv_pmos w=0.3u l=20u
+xedgehold edge_low down_b VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 xedgen edge_low gate_down VSS VSS sg13_hv_nmos w=16u l=0.6u       $ trips just below the plateau of the pull-down
 xedgeip edge_high edge_low quiet quiet sg13_hv_pmos w=0.5u l=0.5u
 xedgein edge_high edge_low VSS VSS sg13_hv_nmos w=0.5u l=0.6u

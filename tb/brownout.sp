@@ -43,10 +43,14 @@ xwire_low FS_LOW 0 cparasitic c=5f
 * rail and intact links, left link of bit 0 selected
 .include tb/pair_links.sp
 
-* Start the first-cut VDD-good detector from its good state, because its nA
-* nodes can make the operating point fail. Nodes that a detector lacks are
-* ignored.
-.nodeset v(xmonitor.vdd_good)={vddh} v(xmonitor.vdd_bad)=0
+* Start fsource from its idle state. Without this guess the operating point of
+* the fsource block testbench failed at sf, and the transient operating point
+* that follows left the first-cut VDD-good detector holding SAFE_H. The values
+* are plain numbers, since ngspice stops on an expression in a node set.
+.nodeset v(xfsource.quiet)=3.3 v(xfsource.gate_up)=3.3 v(xfsource.gate_down)=3.3 v(xfsource.up_on)=0 v(xfsource.down_off)=0
+.nodeset v(xfsource.enable)=0 v(xfsource.rise)=0 v(xfsource.rise_b)=3.3 v(xfsource.fall)=3.3 v(xfsource.fall_b)=0
+.nodeset v(xfsource.clamp_on)=3.3 v(xfsource.clamp_gate)=0 v(xfsource.down_go)=3.3 v(xfsource.down_b)=0
+.nodeset v(xfsource.down_part)=0 v(xfsource.pulse)=0 v(xfsource.pulse_b)=3.3 v(xfsource.boost_b)=0
 
 .option method=gear
 

@@ -18,10 +18,10 @@ xbufarm arm arm_drive vdd 0 sg13g2_buf_1
 xbufsel sel sel_drive vdd 0 sg13g2_buf_1
 xbufread read_en read_drive vdd 0 sg13g2_buf_1
 
-* monitor and switch, each supply measured
+* monitor and switch, each supply of the switch measured
 vdutvdd vdd vdd_dut 0
 vdutvddh vddh vddh_dut 0
-xmonitor vdd_dut vddh_dut 0 arm safe_h vdd_monitor
+xmonitor vdd vddh 0 arm safe_h vdd_monitor
 xdut vdd_dut vddh_dut 0 fs_en safe_h fsource safe_slice fs_low fsource
 xwire_safe safe_slice 0 cparasitic c=0.5p   $ the other 31 shifter inputs and the wire
 xwire_low fs_low 0 cparasitic c=5f
@@ -51,12 +51,18 @@ xreadswitch vdd read_gate read_mid 0 sg13_hv_nmos w=40u l=0.6u
 vreadsense read_mid read_top 0
 xreadload read_top fsource 0 rppd w=2u l={2u * (vdd / 1.6m - 120) / 260}
 
-* Start the first-cut VDD-good detector from its good state, because its nA
-* nodes otherwise make the operating point fail, and the transient one that
-* follows leaves SAFE_H held. Nodes that a detector lacks are ignored.
-.nodeset v(xmonitor.vdd_good)={vddh} v(xmonitor.vdd_bad)=0
+* Start fsource from its idle state, because without a guess the operating
+* point failed at sf, and the transient operating point that follows left the
+* first-cut VDD-good detector holding SAFE_H. The values are plain numbers,
+* since ngspice stops on an expression in a node set.
+.nodeset v(xdut.quiet)=3.3 v(xdut.gate_up)=3.3 v(xdut.gate_down)=3.3 v(xdut.up_on)=0 v(xdut.down_off)=0
+.nodeset v(xdut.enable)=0 v(xdut.rise)=0 v(xdut.rise_b)=3.3 v(xdut.fall)=3.3 v(xdut.fall_b)=0
+.nodeset v(xdut.clamp_on)=3.3 v(xdut.clamp_gate)=0 v(xdut.down_go)=3.3 v(xdut.down_b)=0
+.nodeset v(xdut.down_part)=0 v(xdut.pulse)=0 v(xdut.pulse_b)=3.3 v(xdut.boost_b)=0
 
-.option method=gear
+* Integrate with the trapezoidal rule and a 0.5 ns print step. Gear, and a 2 ns
+* print step, stopped with 'timestep too small' at the package node as the
+* pull-up starts to conduct.
 .control
 set num_threads=1
 let half = @vvdd[dc] / 2
@@ -69,6 +75,9 @@ let margin_worst = 0
 let lv_worst = 0
 let t_low_nolink = 0
 let read_start = 0
+let stop = 0
+let reached = 0
+let short_run = 0
 
 * Run each case after the last one. Save again after every reset, because
 * after a reset ngspice otherwise returns stale device currents.
@@ -95,13 +104,24 @@ foreach index 1 2 3 4 5
     alterparam fall_time=4.6u
     alterparam arm_drop=2.0u
   end
-  reset
-  save v(fs_en) v(fsource) v(safe_h) v(safe_slice) v(fs_low) v(prog_gate) v(vddh)
-  save v(xdut.gate_up) v(xdut.gate_down) v(xselected.open) v(xdut.low_settle) v(vdd)
-  save i(vdutvdd) i(vdutvddh) i(vselected) i(vunselected) i(vsupply) i(vreadsense)
-  save @n.xdut.xpullup.nsg13_hv_pmos[ids] @n.xdut.xpulldown.nsg13_hv_nmos[ids]
-  tran 2n $&stop 0 5n
-  rusage totaltime
+  * Run with a 5 ns step limit, and again with 2 and 1 ns if the run stops
+  * short with 'timestep too small'.
+  foreach limit_ns 5 2 1
+    reset
+    save v(fs_en) v(fsource) v(safe_h) v(safe_slice) v(fs_low) v(prog_gate) v(vddh)
+    save v(xdut.gate_up) v(xdut.gate_down) v(xselected.open) v(xdut.low_settle) v(vdd)
+    save i(vselected) i(vunselected) i(vsupply) i(vreadsense)
+    save @n.xdut.xpullup.nsg13_hv_pmos[ids] @n.xdut.xpulldown.nsg13_hv_nmos[ids]
+    tran 0.5n $&stop 0 {$limit_ns}n
+    rusage totaltime
+    let reached = time[length(time) - 1]
+    if reached ge stop - 1n
+      break
+    end
+  end
+  echo "step_limit_{$case}_ns = $limit_ns"
+  let short_run = reached lt stop - 1n
+  echo "run_short_{$case} = $&short_run"
 
   let ipu = abs(@n.xdut.xpullup.nsg13_hv_pmos[ids])
   let ipd = abs(@n.xdut.xpulldown.nsg13_hv_nmos[ids])
@@ -203,6 +223,10 @@ foreach index 1 2 3 4 5
   let margin_worst = margin_worst + (margin_v - margin_worst) * (margin_v gt margin_worst)
   let lv_worst = lv_worst + (lv_v - lv_worst) * (lv_v gt lv_worst)
 
+  * A run that stopped short fails the worst figures.
+  let unselected_worst = unselected_worst + 99 * short_run
+  let settle_worst = settle_worst + 99 * short_run
+
   * program figures of the pulse that blows the link
   if $index eq 1
     let ilink = i(vselected)
@@ -252,46 +276,72 @@ alterparam fall_time=2.6u
 alterparam arm_drop=1
 let read_start = t_low_nolink + 50n
 alterparam read_time = $&read_start
-reset
-save v(fs_en) v(fsource) v(safe_h) v(safe_slice) v(fs_low) v(prog_gate) v(vddh)
-save v(xdut.gate_up) v(xdut.gate_down) v(xselected.open) v(xdut.low_settle) v(vdd)
-save i(vdutvdd) i(vdutvddh) i(vselected) i(vunselected) i(vsupply) i(vreadsense)
-save @n.xdut.xpullup.nsg13_hv_pmos[ids] @n.xdut.xpulldown.nsg13_hv_nmos[ids]
 let stop = read_start + 250n
-tran 2n $&stop 0 5n
-rusage totaltime
+foreach limit_ns 5 2 1
+  reset
+  save v(fs_en) v(fsource) v(safe_h) v(safe_slice) v(fs_low) v(prog_gate) v(vddh)
+  save v(xdut.gate_up) v(xdut.gate_down) v(xselected.open) v(xdut.low_settle) v(vdd)
+  save i(vselected) i(vunselected) i(vsupply) i(vreadsense)
+  save @n.xdut.xpullup.nsg13_hv_pmos[ids] @n.xdut.xpulldown.nsg13_hv_nmos[ids]
+  tran 0.5n $&stop 0 {$limit_ns}n
+  rusage totaltime
+  let reached = time[length(time) - 1]
+  if reached ge stop - 1n
+    break
+  end
+end
+echo "step_limit_read_ns = $limit_ns"
+let short_run = reached lt stop - 1n
+echo "run_short_read = $&short_run"
 meas tran t_low when v(fs_low)=$&half rise=1 td=2.6u
 meas tran at_low find v(fsource) at=$&t_low
 let at_low_mv = at_low * 1e3
 echo "fsource_at_read_low_mv = $&at_low_mv"
 let load_window = time gt read_start
-let fsource_read_mv = vecmax(v(fsource) * load_window) * 1e3
+let fsource_read_mv = vecmax(v(fsource) * load_window) * 1e3 + 999 * short_run
 echo "fsource_read_mv = $&fsource_read_mv"
 let read_current = i(vreadsense)
 let read_ma = read_current[length(time) - 1] * 1e3
 echo "read_ma = $&read_ma"
 
-* idle after SAFE_H releases, no pulse
+* idle after SAFE_H releases, then SAFE_H again at 0.9 ms
 echo "fsource block case idle"
 alterparam select_level=0
 alterparam pulse_level=0
 alterparam read_time=1
+alterparam arm_drop=0.9m
 reset
-save v(fs_en) v(fsource) v(safe_h) v(safe_slice) v(fs_low) v(prog_gate) v(vddh)
-save v(xdut.gate_up) v(xdut.gate_down) v(xselected.open) v(xdut.low_settle) v(vdd)
-save i(vdutvdd) i(vdutvddh) i(vselected) i(vunselected) i(vsupply) i(vreadsense)
-save @n.xdut.xpullup.nsg13_hv_pmos[ids] @n.xdut.xpulldown.nsg13_hv_nmos[ids]
+save v(fs_low) v(safe_h) v(safe_slice) v(fsource) v(vddh) i(vdutvdd) i(vdutvddh)
 tran 1u 1m
 rusage totaltime
-meas tran idle_vddh avg i(vdutvddh) from=0.9m to=1m
-meas tran idle_vdd avg i(vdutvdd) from=0.9m to=1m
+
+* SAFE_H must have released, or the figures below mean nothing
+let safe_half = v(vddh)[0] / 2
+meas tran released when v(safe_h)=$&safe_half fall=1
+let released_us = released * 1e6
+echo "safe_h_release_us = $&released_us"
+
+* currents of the switch from each supply
+meas tran idle_vddh avg i(vdutvddh) from=0.8m to=0.9m
+meas tran idle_vdd avg i(vdutvdd) from=0.8m to=0.9m
 let idle_vddh_na = idle_vddh * 1e9
 let idle_vdd_na = idle_vdd * 1e9
 echo "idle_vddh_na = $&idle_vddh_na"
 echo "idle_vdd_na = $&idle_vdd_na"
-meas tran idle_fs_low find v(fs_low) at=1m
-meas tran idle_slice find v(safe_slice) at=1m
+
+* state at the end of the idle window
+meas tran idle_fs_low find v(fs_low) at=0.9m
+meas tran idle_slice find v(safe_slice) at=0.9m
+meas tran idle_fsource find v(fsource) at=0.9m
+let idle_fsource_mv = idle_fsource * 1e3
 echo "idle_fs_low_v = $&idle_fs_low"
 echo "idle_safe_slice_v = $&idle_slice"
+echo "idle_fsource_mv = $&idle_fsource_mv"
+
+* SAFE_SLICE follows SAFE_H at once between pulses
+meas tran t_safe when v(safe_h)=$&safe_half rise=1 td=0.5m
+meas tran t_slice when v(safe_slice)=$&safe_half rise=1 td=0.5m
+let slice_delay_ns = (t_slice - t_safe) * 1e9
+echo "safe_slice_idle_delay_ns = $&slice_delay_ns"
 .endc
 .end

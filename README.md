@@ -70,30 +70,37 @@ The power-up and brown-out testbenches simulate fsource and one bit pair
 with their four links, without the logic, whose outputs are preset high. The
 power-up testbench (`tb/powerup.sp`) raises VDDH to 3.6 V first and then VDD,
 with ramps of 0.2 and 20 us, and runs in sign-off at every corner. The
-brown-out testbench (`tb/brownout.sp`) dips VDD to 0.8 V for 2 us in a
-program pulse and runs at fs and sf. Their figures below are from
+brown-out testbench (`tb/brownout.sp`) dips VDD to 0.8 V for 2 us, once in a
+program pulse and once between two pulses, and runs at fs and sf. Their
+figures below are from
 `signoff sim signoff/numelt.toml powerup --corner CORNER` and the same for
 brownout, on the schematic. The rows are the project's own.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| powerup_link | at most 1 uA | 2.93 | 3.32 | 2.57 | 3.53 | 2.50 |
+| powerup_link | at most 1 uA | 0.814 | 0.888 | 1.0003 | 0.889 | 0.703 |
 | powerup_opened | 0 links | 0 | 0 | 0 | 0 | 0 |
-| powerup_fsource | at most 20 mV | 0.012 | 0.013 | 0.010 | 0.011 | 0.022 |
-| powerup_fsource_vddh | at most 20 mV | 0.047 | 0.047 | 0.050 | 0.042 | 0.101 |
+| powerup_fsource | at most 20 mV | 0.0019 | 0.0023 | 0.0015 | 0.0019 | 0.0014 |
+| powerup_fsource_vddh | at most 20 mV | 0.0058 | 0.0052 | 0.0061 | 0.0046 | 0.0069 |
 | powerup_fsource_settle | at most 1 us | 0 | 0 | 0 | 0 | 0 |
 | powerup_vdd_good | 0.85 to 1.0 V | 1.2 | not released | 1.32 | not released | 1.08 |
-| powerup_safe_hold | at most 1 us | 94 | over 300 | 7.3 | over 300 | 40.6 |
-| brownout_unselected | at most 1 uA | | | | 14.5 | 11.3 |
-| brownout_overlap | at most 100 uA | | | | 210 | 118 |
+| powerup_safe_hold | at most 1 us | 94 | over 300 | 7.3 | over 300 | 40.7 |
+| brownout_unselected | at most 1 uA | | | | 0.589 | 0.383 |
+| brownout_overlap | at most 100 uA | | | | 0.0000039 | 0.0147 |
 
-The VDD-good detector holds SAFE_H for microseconds after VDD is up, so in
-the power-up testbench no pulse starts and the FSOURCE settle figure does not
-exercise an FS_EN fall with current flowing. The 0.2 us VDDH ramp lifts
-FSOURCE to about 2.4 V while VDD is still 0, which puts up to 3.5 uA into
-the links. In the brown-out testbench the dip does not raise SAFE_H, the pulse
-goes on and the link opens, and the figures come from the end of the pulse on
-the opened link.
+The pull-up gate of fsource is clamped to VDDH under SAFE_SLICE, so the
+0.2 us VDDH ramp no longer lifts FSOURCE. The link current that remains in
+that ramp (0.70 to 0.89 uA) flows while VDDH is below about 1 V, where nothing
+conducts yet, through the capacitance of FSOURCE and of the program gates. The
+1.0003 uA at ff is a spike of about 0.1 ns in the selected link as SEL_L0
+falls, from the program gate through the overlap capacitance of the program
+switch, while SAFE_H still holds the shifter. The VDD-good detector holds
+SAFE_H for microseconds after VDD is up, so in the power-up testbench no pulse
+starts and the FSOURCE settle figure does not exercise an FS_EN fall with
+current flowing. In the brown-out testbench the dip does not raise SAFE_H, so
+the pulse in the first run goes on and the link opens, and the figures come
+from the end of that pulse on the opened link and from the dip between pulses.
+The testbench drops SEL 1.5 us after FS_EN, after FS_LOW, as the logic does.
 
 The modes testbench (`tb/modes.sp`) runs the logic, power_gate, fsource and
 one bit pair through a TR 11 read, a reset in a pulse, RD as a pulse ends, a
