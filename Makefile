@@ -4,7 +4,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all rtl function test signoff pending runtime clean
+OPENING_TIMES := 20n 50n 100n 200n 500n 1u
+OPENING_RUNS := $(OPENING_TIMES:%=build/opening_sweep/topen_%)
+OPENING_JOBS ?= 2
+
+.PHONY: all rtl function test signoff pending runtime opening-sweep clean
 
 # build and run the function bench at one corner
 all: function
@@ -37,6 +41,18 @@ pending:
 
 runtime:
 	@tclsh scripts/runtime.tcl build/signoff
+
+# sweep the link opening time in the program testbench at tt
+opening-sweep:
+	rm -rf build/opening_sweep build/opening_sweep.txt
+	@mkdir -p build/opening_sweep
+	@$(MAKE) --no-print-directory -j $(OPENING_JOBS) $(OPENING_RUNS)
+	tclsh scripts/opening_sweep.tcl build/opening_sweep.txt $(OPENING_RUNS)
+	@cat build/opening_sweep.txt
+
+# A missed row still leaves figures, so the table script judges each run.
+build/opening_sweep/topen_%:
+	-signoff sim signoff/numelt.toml program --corner tt --at topen=$* --out $@ > $@.log 2>&1
 
 clean:
 	rm -rf build

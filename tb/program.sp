@@ -2,6 +2,12 @@ Numelt program path: fsource, 16 slices and 32 links through the package
 
 * Bit 3 left is written with one pulse at VDDH 3.0 V.
 
+* Link opening time. FS_EN falls and the run ends later by the same amount,
+* so that a slow opening still finishes inside the pulse.
+.param topen=200n
+.param pulse_end={3.1u+topen}
+.param stop_time={pulse_end+1.3u}
+
 .include spice/bit_slice.sp
 .include spice/numelt.sp
 .include tb/efuse_model.sp
@@ -20,9 +26,13 @@ xdrive_enable FS_EN SRC_FS_EN VDRV 0 sg13g2_buf_1
 xdrive_select SEL_L3 SRC_SEL VDRV 0 sg13g2_buf_1
 xdrive_idle IDLE 0 VDRV 0 sg13g2_buf_1
 xdrive_reset RST_N VDRV VDRV 0 sg13g2_buf_1
-vselect SRC_SEL 0 pwl(0 0 200n 0 202n {vdd} 4.5u {vdd} 4.502u 0)
-venable SRC_FS_EN 0 pwl(0 0 300n 0 302n {vdd} 3.3u {vdd} 3.302u 0)
+vselect SRC_SEL 0 pwl(0 0 200n 0 202n {vdd} {pulse_end+1.2u} {vdd} {pulse_end+1.202u} 0)
+venable SRC_FS_EN 0 pwl(0 0 300n 0 302n {vdd} {pulse_end} {vdd} {pulse_end+2n} 0)
 varm SRC_ARM 0 pwl(0 0 50n 0 52n {vdd})
+
+* run length, read back by the control section
+vstop STOP 0 {stop_time}
+rstop STOP 0 1k
 
 * switch, slices and links
 xmonitor VDD VDDH 0 ARM SAFE_H vdd_monitor
@@ -47,7 +57,7 @@ xwire_safe SAFE_SLICE 0 cparasitic c=45f
 xfuses FSOURCE 0
 + FN_L0 FN_L1 FN_L2 FN_L3 FN_L4 FN_L5 FN_L6 FN_L7 FN_L8 FN_L9 FN_L10 FN_L11 FN_L12 FN_L13 FN_L14 FN_L15
 + FN_R0 FN_R1 FN_R2 FN_R3 FN_R4 FN_R5 FN_R6 FN_R7 FN_R8 FN_R9 FN_R10 FN_R11 FN_R12 FN_R13 FN_R14 FN_R15
-+ fuse_array_model
++ fuse_array_model topen={topen}
 
 .control
 set num_threads=1
@@ -58,7 +68,8 @@ foreach side l r
   end
 end
 save @n.xfsource.xpullup.nsg13_hv_pmos[ids] @n.xfsource.xpulldown.nsg13_hv_nmos[ids]
-tran 2n 4.6u 0 5n
+let stop = @vstop[dc]
+tran 2n $&stop 0 5n
 let half = v(VDD)[0] / 2
 let link = abs(v.xfuses.xlink_l3.vsense#branch)
 let supply = abs(vvddh#branch)
@@ -79,7 +90,7 @@ echo "hold_min_ma = $&hold_min_ma"
 echo "settled_ma = $&settled_ma"
 
 * peak supply current against the settled link current
-meas tran supply_peak max supply from=$&strobe to=4.6u
+meas tran supply_peak max supply from=$&strobe to=$&stop
 let peak_ratio = supply_peak / settled
 echo "peak_ratio = $&peak_ratio"
 
@@ -87,7 +98,7 @@ echo "peak_ratio = $&peak_ratio"
 let pullup = abs(@n.xfsource.xpullup.nsg13_hv_pmos[ids])
 let pulldown = abs(@n.xfsource.xpulldown.nsg13_hv_nmos[ids])
 let both = pullup + (pulldown - pullup) * (pulldown lt pullup)
-meas tran overlap max both from=0 to=4.6u
+meas tran overlap max both from=0 to=$&stop
 let overlap_ua = overlap * 1e6
 echo "overlap_ua = $&overlap_ua"
 
@@ -111,15 +122,29 @@ echo "slope_down_vus = $&slope_down_vus"
 let unselected = 0
 foreach bit 0 1 2 4 5 6 7 8 9 10 11 12 13 14 15
   let current = abs(v.xfuses.xlink_l{$bit}.vsense#branch)
-  meas tran peak max current from=0.25u to=4.6u
+  meas tran peak max current from=0.25u to=$&stop
   let unselected = unselected + (peak - unselected) * (peak gt unselected)
 end
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let current = abs(v.xfuses.xlink_r{$bit}.vsense#branch)
-  meas tran peak max current from=0.25u to=4.6u
+  meas tran peak max current from=0.25u to=$&stop
   let unselected = unselected + (peak - unselected) * (peak gt unselected)
 end
 let unselected_max_ua = unselected * 1e6
 echo "unselected_max_ua = $&unselected_max_ua"
+
+* FSOURCE while the selected link opens
+meas tran opened when v(xfuses.xlink_l3.open)=0.999 rise=1
+meas tran fsource_start find v(FSOURCE) at=$&opening
+meas tran fsource_open find v(FSOURCE) at=$&opened
+meas tran fsource_top max v(FSOURCE) from=$&opening to=$&opened
+let fsource_rise_v = fsource_top - fsource_start
+let fsource_open_v = fsource_open
+let fsource_slope = deriv(v(FSOURCE))
+meas tran slope_top max fsource_slope from=$&opening to=$&opened
+let fsource_slope_vus = slope_top / 1e6
+echo "fsource_rise_v = $&fsource_rise_v"
+echo "fsource_open_v = $&fsource_open_v"
+echo "fsource_slope_vus = $&fsource_slope_vus"
 .endc
 .end
