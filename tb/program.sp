@@ -2,11 +2,10 @@ Numelt program path: fsource, 16 slices and 32 links through the package
 
 * Bit 3 left is written with one pulse at VDDH 3.0 V.
 
-* Link opening time. FS_EN falls and the run ends later by the same amount,
-* so that a slow opening still finishes inside the pulse.
+* Link opening time. FS_EN, SEL and the run end later by its excess over
+* 200 ns, so that a slow opening still finishes inside the pulse.
 .param topen=200n
-.param pulse_end={3.1u+topen}
-.param stop_time={pulse_end+1.3u}
+.param pulse_delay={topen-200n}
 
 .include spice/bit_slice.sp
 .include spice/numelt.sp
@@ -26,12 +25,12 @@ xdrive_enable FS_EN SRC_FS_EN VDRV 0 sg13g2_buf_1
 xdrive_select SEL_L3 SRC_SEL VDRV 0 sg13g2_buf_1
 xdrive_idle IDLE 0 VDRV 0 sg13g2_buf_1
 xdrive_reset RST_N VDRV VDRV 0 sg13g2_buf_1
-vselect SRC_SEL 0 pwl(0 0 200n 0 202n {vdd} {pulse_end+1.2u} {vdd} {pulse_end+1.202u} 0)
-venable SRC_FS_EN 0 pwl(0 0 300n 0 302n {vdd} {pulse_end} {vdd} {pulse_end+2n} 0)
+vselect SRC_SEL 0 pwl(0 0 200n 0 202n {vdd} {4.5u+pulse_delay} {vdd} {4.502u+pulse_delay} 0)
+venable SRC_FS_EN 0 pwl(0 0 300n 0 302n {vdd} {3.3u+pulse_delay} {vdd} {3.302u+pulse_delay} 0)
 varm SRC_ARM 0 pwl(0 0 50n 0 52n {vdd})
 
 * run length, read back by the control section
-vstop STOP 0 {stop_time}
+vstop STOP 0 {4.6u+pulse_delay}
 rstop STOP 0 1k
 
 * switch, slices and links
@@ -68,8 +67,8 @@ foreach side l r
   end
 end
 save @n.xfsource.xpullup.nsg13_hv_pmos[ids] @n.xfsource.xpulldown.nsg13_hv_nmos[ids]
-let stop = @vstop[dc]
-tran 2n $&stop 0 5n
+let stop_time = @vstop[dc]
+tran 2n $&stop_time 0 5n
 let half = v(VDD)[0] / 2
 let link = abs(v.xfuses.xlink_l3.vsense#branch)
 let supply = abs(vvddh#branch)
@@ -90,7 +89,7 @@ echo "hold_min_ma = $&hold_min_ma"
 echo "settled_ma = $&settled_ma"
 
 * peak supply current against the settled link current
-meas tran supply_peak max supply from=$&strobe to=$&stop
+meas tran supply_peak max supply from=$&strobe to=$&stop_time
 let peak_ratio = supply_peak / settled
 echo "peak_ratio = $&peak_ratio"
 
@@ -98,7 +97,7 @@ echo "peak_ratio = $&peak_ratio"
 let pullup = abs(@n.xfsource.xpullup.nsg13_hv_pmos[ids])
 let pulldown = abs(@n.xfsource.xpulldown.nsg13_hv_nmos[ids])
 let both = pullup + (pulldown - pullup) * (pulldown lt pullup)
-meas tran overlap max both from=0 to=$&stop
+meas tran overlap max both from=0 to=$&stop_time
 let overlap_ua = overlap * 1e6
 echo "overlap_ua = $&overlap_ua"
 
@@ -122,12 +121,12 @@ echo "slope_down_vus = $&slope_down_vus"
 let unselected = 0
 foreach bit 0 1 2 4 5 6 7 8 9 10 11 12 13 14 15
   let current = abs(v.xfuses.xlink_l{$bit}.vsense#branch)
-  meas tran peak max current from=0.25u to=$&stop
+  meas tran peak max current from=0.25u to=$&stop_time
   let unselected = unselected + (peak - unselected) * (peak gt unselected)
 end
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let current = abs(v.xfuses.xlink_r{$bit}.vsense#branch)
-  meas tran peak max current from=0.25u to=$&stop
+  meas tran peak max current from=0.25u to=$&stop_time
   let unselected = unselected + (peak - unselected) * (peak gt unselected)
 end
 let unselected_max_ua = unselected * 1e6
