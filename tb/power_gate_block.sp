@@ -1,6 +1,8 @@
 power_gate block bench with the logic netlist
 .include build/rtl/numelt_ctrl.sp
-.option method=gear reltol=1e-4
+* KLU, because at -40 C the default ordering fills in about ten times more
+* and a run takes five times as long.
+.option method=gear reltol=1e-4 klu
 
 * supplies
 * The drivers and loads have a supply of their own, so that VDD carries the
@@ -66,8 +68,9 @@ let most = 0.9 * v(vdd)[0]
 
 * power-on load
 meas tran t_release when v(RST_N)=$&half rise=1
-meas tran t_valid when v(VALID)=$&half rise=1
-meas tran t_sleep when v(SLEEP)=$&half rise=1
+* VALID can come up high from the operating point, before the first reset
+meas tran t_valid when v(VALID)=$&half rise=1 from=$&t_release
+meas tran t_sleep when v(SLEEP)=$&half rise=1 from=$&t_release
 meas tran t_off when v(VDD_SW)=$&half fall=1
 let valid_time_ns = (t_valid - t_release) * 1e9
 let sleep_after_valid_ns = (t_sleep - t_valid) * 1e9
