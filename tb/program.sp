@@ -6,6 +6,7 @@ Numelt program path: fsource, 16 slices and 32 links through the package
 * 200 ns, so that a slow opening still finishes inside the pulse.
 .param topen=200n
 .param pulse_delay={topen-200n}
+.csparam stop_time={4.6u+pulse_delay}
 
 .include spice/bit_slice.sp
 .include spice/numelt.sp
@@ -28,10 +29,6 @@ xdrive_reset RST_N VDRV VDRV 0 sg13g2_buf_1
 vselect SRC_SEL 0 pwl(0 0 200n 0 202n {vdd} {4.5u+pulse_delay} {vdd} {4.502u+pulse_delay} 0)
 venable SRC_FS_EN 0 pwl(0 0 300n 0 302n {vdd} {3.3u+pulse_delay} {vdd} {3.302u+pulse_delay} 0)
 varm SRC_ARM 0 pwl(0 0 50n 0 52n {vdd})
-
-* run length, read back by the control section
-vstop STOP 0 {4.6u+pulse_delay}
-rstop STOP 0 1k
 
 * switch, slices and links
 xmonitor VDD VDDH 0 ARM SAFE_H vdd_monitor
@@ -67,7 +64,6 @@ foreach side l r
   end
 end
 save @n.xfsource.xpullup.nsg13_hv_pmos[ids] @n.xfsource.xpulldown.nsg13_hv_nmos[ids]
-let stop_time = @vstop[dc]
 tran 2n $&stop_time 0 5n
 let half = v(VDD)[0] / 2
 let link = abs(v.xfuses.xlink_l3.vsense#branch)
