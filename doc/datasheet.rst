@@ -218,8 +218,9 @@ Standby
 
 The logic, the StrongARM stages and the loads sit on VDD_SW behind an hv PMOS
 header that switches off after VALID. The block testbench of power_gate and the logic
-(``tb/power_gate_block.sp``) gives 0.07 nA at tt and 19 nA at ff, most of it
-the header. The fsource block testbench gives 1.6 nA at tt and 30.5 nA at ff,
+(``tb/power_gate_block.sp``) gives 0.13 nA at tt and 19.2 nA at ff, most of it
+the header (``signoff sim tb/blocks.toml power_gate_block --corner tt`` and
+``--corner ff``). The fsource block testbench gives 1.6 nA at tt and 30.5 nA at ff,
 3.6 V. The whole-macro load testbench gives 8.67 nA at tt, 1.09 nA from VDD
 and 7.57 nA from VDDH, averaged from 1.7 to 2 us with CLK stopped (run
 ``signoff sim tb/macro.toml load --corner tt``). At ff, 85 C it gives

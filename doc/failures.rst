@@ -125,3 +125,15 @@ and the change that fixed it. The bench and corner name the run that showed it.
    * - fsource, modes testbench, fs
      - After a reset in a pulse, FSOURCE was 50.4 mV at the LOAD rise, because FS_LOW trips near 0.5 V and LOAD follows a cycle later. An unselected link passed 1.23 uA.
      - Open. FS_LOW must assert only with FSOURCE within a few tens of mV of ground (design review R12).
+   * - power_gate, block testbench, crossings slow_cold (ss, -40 C, 1.08 V) and rc_high_ff (ff, -40 C, 1.08 V)
+     - The run stopped with "timestep too small" at 0.629 us (slow_cold) and 0.577 us (rc_high_ff), each on a rising edge of CLK_SW. At slow_cold CLK_SW rose in 4.6 ns (10 to 90 %) and fell in 2.0 ns, against the kit cells' largest transition of 2.5 ns (20 to 80 %), because the hv clock driver (6 um PMOS) has only about 0.2 V of overdrive at 1.08 V and -40 C. KLU alone gave the same stop at slow_cold.
+     - The clock driver is 16 um by 6 um and its gate 3 um, which gives 1.9 ns and 1.45 ns edges at slow_cold. rc_high_ff then runs through, and the testbench uses KLU, which cut the time to the first stop at slow_cold from 20 to under 4 CPU minutes.
+   * - power_gate, block testbench, crossing slow_cold, after the clock driver change
+     - The run stops with "timestep too small" at 3.485 us, as SLEEP clears the wake latch after the reload and PRST_N falls while VDD_SW is still up. With a 0.3 ns step limit it stopped earlier, at 1.028 us, near the end of the power-on load. This is the Newton divergence of the kit's PSP model at a switching event of the logic, which the locked ss corner meets as well, because the testbench does not use VDDH.
+     - Open. The figures of the first 3.4 us (power-on load, first sleep, RD wake and reload) are not printed, because the testbench measures only at its end.
+   * - power_gate, block testbench, crossing rc_high_ff
+     - VALID came up high from the operating point, before the first reset, and the load time was measured from that rise as -370 ns.
+     - The testbench takes VALID and SLEEP only after the reset release.
+   * - bit_slice, block testbench, crossings fast_hot_low and rc_low_ss (res and cap at their low corner)
+     - The test-read differential at the strobe was 43.7 and 42.3 mV, under the 50 mV of the normal read's margin rule (49.5 mV at the locked ff corner). The 10 kohm rppd reference falls to about 9 kohm at the low resistance corner, while the blown-link model keeps its set resistance, so the 6 kohm case keeps about 3 kohm of the test current's swing. Every test read still decided right.
+     - None. The rule binds the normal read, and the test-read margin is printed as a stretch row of the crossings configuration.

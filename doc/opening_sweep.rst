@@ -1,0 +1,159 @@
+Link-opening sweep
+==================
+
+The bench link model (``tb/efuse_model.sp``) does not open in a step. Once
+its current has stayed above 12 mA for 2 us, its conductance falls linearly
+to that of the set resistance over the opening time ``topen``, 200 ns by
+default, because a silicide link opens by electromigration. The opening
+moves FSOURCE up by the link current times the pull-up and package
+resistance, and every unselected fuse node passes C dV/dt while it does. The
+sweep shows how much the opening time matters, from 20 ns to 1 us.
+
+Running the sweep
+-----------------
+
+You run it with::
+
+   make opening-sweep
+
+It runs the program testbench (``tb/program.sp``, bit 3 left written with one
+pulse at VDDH 3.0 V) at tt for topen of 20, 50, 100, 200, 500 and 1000 ns,
+two runs at a time (``OPENING_JOBS=1`` runs one at a time). Each run has its
+own folder, ``build/opening_sweep/topen_VALUE``, and is made by::
+
+   signoff sim signoff/numelt.toml program --corner tt --at topen=VALUE --out build/opening_sweep/topen_VALUE
+
+``--at`` accepts a parameter that no row names. signoff appends
+``.param topen=VALUE`` after the deck, and ngspice takes the last
+definition, so the deck's own ``.param topen=200n`` is the default. FS_EN,
+SEL and the end of the run move later by topen less 200 ns, so that a slow
+opening still finishes inside the pulse. At 200 ns the testbench is the one
+that sign-off runs.
+
+``scripts/opening_sweep.tcl`` then reads the figures that each run printed
+and writes the table to ``build/opening_sweep.txt``. It fails if a run left
+no log, if ngspice reported an error or stopped, or if a figure is missing,
+printed twice or not a number. A run that only misses a row still gives its
+figures.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - peak_ratio
+     - Peak VDDH current over the settled link current
+   * - unselected_max_ua
+     - Largest current in any unselected link from 0.25 us to the end (uA)
+   * - fsource_rise_v
+     - Highest FSOURCE during the opening less FSOURCE at its start (V)
+   * - fsource_open_v
+     - FSOURCE at the end of the opening (V)
+   * - fsource_slope_vus
+     - Steepest FSOURCE rise during the opening (V/us)
+   * - t_15ma_us
+     - Strobe to 15 mA in the selected link (us)
+   * - hold_min_ma
+     - Least selected-link current from 15 mA until the opening starts (mA)
+
+The opening starts when the model's opened fraction passes 0.001 and ends
+when it passes 0.999.
+
+Result
+------
+
+The table below is ``build/opening_sweep.txt`` from ``make opening-sweep
+OPENING_JOBS=1`` at commit 7de0860, schematic, tt, VDDH 3.0 V. In that
+run the 1 us point ended after 17 s with an empty log, so the table script
+failed on its missing figures, as it should. The point was run again with
+``make build/opening_sweep/topen_1u`` and the table written with
+``tclsh scripts/opening_sweep.tcl build/opening_sweep.txt`` and the six run
+folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - topen
+     - peak_ratio
+     - unselected_max_ua
+     - fsource_rise_v
+     - fsource_open_v
+     - fsource_slope_vus
+     - t_15ma_us
+     - hold_min_ma
+   * - 20 ns
+     - 1.00205
+     - 1.695
+     - 0.442
+     - 2.984
+     - 46.7
+     - 0.3506
+     - 15.13
+   * - 50 ns
+     - 1.00207
+     - 0.684
+     - 0.438
+     - 2.979
+     - 18.0
+     - 0.3506
+     - 15.13
+   * - 100 ns
+     - 1.00208
+     - 0.618
+     - 0.435
+     - 2.979
+     - 8.98
+     - 0.3506
+     - 15.13
+   * - 200 ns
+     - 1.00208
+     - 0.613
+     - 0.424
+     - 2.979
+     - 4.34
+     - 0.3506
+     - 15.13
+   * - 500 ns
+     - 1.00208
+     - 0.628
+     - 0.438
+     - 2.979
+     - 1.75
+     - 0.3506
+     - 15.13
+   * - 1 us
+     - 1.00208
+     - 0.622
+     - 0.438
+     - 2.979
+     - 0.864
+     - 0.3506
+     - 15.13
+
+The opening lifts FSOURCE by about 0.44 V, to 2.98 V, whatever its length,
+so the FSOURCE slope and the current that the unselected fuse nodes pass
+scale with the inverse of the opening time. At 20 ns the worst unselected
+link passes 1.70 uA during the opening (at 2.62 us), above the
+specification's 1 uA. At 50 ns it passes 0.68 uA, also during the opening.
+From 100 ns on, the largest unselected current comes from FSOURCE's own
+falling edge after FS_EN falls (0.61 to 0.63 uA), and the opening no longer
+sets it. The rise to 15 mA, the hold current and the peak ratio are settled
+before the link opens, so they do not move. The rows of the program
+testbench are met at every point, but a link that opened in 20 ns would miss
+the unselected-link limit, so the 1 uA row rests on the link opening in
+50 ns or more.
+
+At the default 200 ns the testbench prints the figures of its earlier
+version to the printed digits, except overlap_ua (0.1520 against
+0.1562 uA) and unselected_max_ua (0.61284 against 0.61288 uA), both from
+runs in the same tree. The parameter expressions in the pulse sources or in
+the link instance move ngspice's time steps slightly, and these two small
+peaks follow them. A run with the run length written out as a number gave
+the same two values.
+
+This is a first record on the present fsource. Its pull-up and its
+FSOURCE-low detector (FS_LOW) are being repaired, and the sweep must be run
+again once they land.
