@@ -73,7 +73,9 @@ Bit slice
 ---------
 
 Testbench ``bit_slice_block`` (one slice with its level shifters, load_ref and
-sense_ff, schematic). Each column is the run
+sense_ff, schematic). The runs were repeated after the slices' select
+inputs moved to the select shifter with its release latch, and gave the
+figures below again to the printed digits. Each column is the run
 ``signoff sim tb/crossings.toml bit_slice_block --corner CROSSING``.
 
 .. list-table::
@@ -241,6 +243,143 @@ VDDH and the two corners are otherwise the same. Before the clock driver was
 enlarged (see below) both stopped at 0.629 us. The stop is the kit PSP
 model's Newton divergence at a switching event of the logic, which the kit
 notes describe for the whole-macro testbenches.
+
+VDD monitor
+-----------
+
+Testbench ``vdd_monitor_block`` (vdd_monitor with the FS_EN shifter of
+fsource as its load, schematic). At each crossing it sweeps VDD up and down
+slowly at -40, 27 and 85 C, so the crossing sets the process, supplies and
+passives and the testbench the temperature. Each column is the run
+``signoff sim tb/crossings.toml vdd_monitor_block --corner CROSSING``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row and figure
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - rc_high_ff
+     - rc_low_ss
+   * - monitor_trip_high: highest rising trip over temperature (V)
+     - at most 1.0
+     - 0.957
+     - 0.956
+     - 0.945
+     - 0.968
+   * - lowest rising trip (V)
+     - 
+     - 0.915
+     - 0.919
+     - 0.901
+     - 0.933
+   * - highest falling trip (V)
+     - 
+     - 0.940
+     - 0.940
+     - 0.928
+     - 0.952
+   * - monitor_trip_low: lowest falling trip over temperature (V)
+     - at least 0.85
+     - 0.893
+     - 0.897
+     - 0.877
+     - 0.912
+   * - hysteresis, least and most (mV)
+     - 
+     - 17.3 to 22.1
+     - 15.6 to 22.1
+     - 17.0 to 23.3
+     - 15.7 to 20.7
+   * - monitor_release: SAFE_H release after VDD reaches 1.0 V, 0.2 us ramp (us)
+     - at most 1
+     - 0.101
+     - 0.068
+     - 0.103
+     - 0.069
+   * - SAFE_H rise after VDD falls through 1.0 V to 0.8 V (ns)
+     - 
+     - 167
+     - 111
+     - 165
+     - 109
+   * - standby from VDD with ARM low, over temperature (nA)
+     - 
+     - 0.21 to 0.79
+     - 0.96 to 6.2
+     - 0.96 to 6.2
+     - 0.21 to 0.79
+
+Every row is met at every crossing. The highest rising trip lies within
+12 mV of the locked corner of the same process (0.957 V at ss, 0.956 V at ff,
+block testbench at the five corners), and the crossings differ from those
+corners in their passives and supplies; which of the two moves it was not
+separated.
+
+Program switch
+--------------
+
+Testbench ``fsource_block`` (fsource with vdd_monitor, one link model, one
+program switch behind a select shifter and the package, schematic, several
+cases: an intact, an open and an absent link, a short pulse, SAFE_H in a
+pulse, the read load after FS_LOW and the idle currents). Each column is the
+run ``signoff sim tb/crossings.toml fsource_block --corner CROSSING``. At
+fast_hot_low two of the cases stopped with "timestep too small" at 5.56 us,
+and at rc_high_ff two at 0.28 and 3.78 us, naming the package node or an
+npn13G2 of vdd_monitor, so those columns print no worst-case figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row and figure
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - rc_high_ff
+     - rc_low_ss
+   * - switch_rise: strobe to 15 mA (us)
+     - at most 0.5
+     - 0.304
+     - stopped
+     - stopped
+     - 0.307
+   * - switch_peak: peak over settled current
+     - at most 1.3
+     - 1.0018
+     - stopped
+     - stopped
+     - 1.0025
+   * - switch_overlap: pull-up and pull-down together (uA)
+     - at most 100
+     - 0.0095
+     - stopped
+     - stopped
+     - 1.09
+   * - switch_unselected: largest unselected link current (uA)
+     - at most 1
+     - 0.751
+     - stopped
+     - stopped
+     - 0.919
+   * - switch_settle: FS_EN fall to FSOURCE under 20 mV (us)
+     - at most 1
+     - 0.900
+     - stopped
+     - stopped
+     - 0.715
+   * - FSOURCE when FS_LOW asserts (mV)
+     - 
+     - 0.081
+     - stopped
+     - stopped
+     - 0.059
+
+KLU, which let the program testbench run at ss, made the block testbench's
+operating point fail at tt, and with the transient operating point as well,
+so the block testbench keeps ngspice's default solver and the two stopped
+crossings stay open in the pending list.
+
 
 Changes made at the crossings
 -----------------------------

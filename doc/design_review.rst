@@ -46,13 +46,13 @@ that bench exists in this tree and runs ("deck only" means that the testbench is
      - Unselected links pass C dV/dt. At 15 V/us and 75 to 85 fF a node passes 1.0 to 1.3 uA, and an instantaneous opening of the selected link moves FSOURCE by about 1 V in 0.1 ns.
      - serious
      - Isolation switches open during a program, at most 70 fF a fuse node, 6 to 12 V/us on both edges, and a link model that opens over 200 ns.
-     - ``function.unselected_max_ua`` over both ramps and the opening, every corner (row safety_unselected), and ``program.unselected_max_ua`` (row program_unselected). The sweep of the opening time from 20 ns to 1 us is not built yet.
+     - ``function.unselected_max_ua`` over both ramps and the opening, every corner (row safety_unselected), and ``program.unselected_max_ua`` (row program_unselected). The sweep of the opening time from 20 ns to 1 us (make opening-sweep, Link-opening sweep document): 1.70 uA at 20 ns, 0.67 uA at 50 ns, 0.37 to 0.38 uA from 100 ns on, at tt.
      - partly
    * - R6
      - With VDDH at 3.6 V and VDD ramping, lv flip-flops come up at random, and if FS_EN and one SEL come up high a link opens after 2 us.
      - serious
      - A VDD-good detector on VDDH drives SAFE_H, which forces every level shifter to its safe output. RST_N clears FS_EN at once, and PGM is accepted only with VALID high.
-     - powerup testbench at every corner with VDDH at 3.6 V and FS_EN, ARM and one SEL preset high, after VDD ramps of 0.2 and 20 us (rows powerup_link, powerup_opened, powerup_fsource, powerup_fsource_vddh, powerup_fsource_settle, powerup_vdd_good, powerup_safe_hold). No link opens and FSOURCE stays under 1 mV, but the 0.2 us VDDH ramp puts up to 3.5 uA into the links.
+     - powerup testbench at every corner with VDDH at 3.6 V and FS_EN, ARM and one SEL preset high, after VDD ramps of 0.2 and 20 us (rows powerup_link, powerup_opened, powerup_fsource, powerup_fsource_vddh, powerup_fsource_settle, powerup_vdd_good, powerup_safe_hold). No link opens, FSOURCE stays under 0.3 mV, SAFE_H releases at 0.92 to 0.98 V, and the largest link current is 0.61 to 0.90 uA over the five corners, from the 0.2 us VDDH ramp. The slices' select shifters follow a select again only after seeing it low, so a select preset high does not raise a program gate when SAFE_H releases.
      - yes
    * - R7
      - A reset in a pulse, or RD just after PGM falls, strobes the sense amplifiers while FSOURCE is still 0.9 to 2.6 V, so all bits resolve on offset with VALID high.
@@ -114,7 +114,7 @@ netlists and in runs outside sign-off.
      - With no link current, FSOURCE is not returned to ground after a fast supply ramp or an FS_EN fall. The Miller current holds the pull-up near threshold, its sensor keeps reporting it on, and the interlock keeps the pull-down parked.
      - serious
      - Once the rise drive is off and the pull-up plateau is over, its gate is clamped hard to VDDH, and the pull-down turn-on does not wait on a sensor that the Miller current can hold.
-     - power-up testbench after ramps of 0.2 and 20 us, modes testbench after a pulse on an open link, safety_fsource. The fix is not in yet. In the power-up testbench SAFE_H holds the pulse off, so the FS_EN fall there is not a test of it, and at fs the modes testbench settled in 0.79 us.
+     - power-up testbench after ramps of 0.2 and 20 us, modes testbench after a pulse on an open link, safety_fsource. The clamp is in (design review R18): FSOURCE is under 0.01 mV 1 us after VDDH reaches 3.0 V at every corner, and the fsource block testbench settles after the intact, open and absent link in 0.72 to 0.90 us at the crossings where it runs through. The modes rows at fs and sf are in the README.
      - partly
    * - R12
      - FS_LOW trips near 0.5 V, and LOAD rises one cycle later, so a load can start with FSOURCE far above 20 mV.
@@ -126,8 +126,8 @@ netlists and in runs outside sign-off.
      - The VDD-good detector trips at 0.58 to 0.82 V, below 0.5 V at ss.
      - serious
      - A trip between 0.85 and 1.0 V at every corner, with hysteresis.
-     - fsource block testbench at five corners and the power-up testbench (rows powerup_vdd_good and powerup_safe_hold, which show SAFE_H held 7 to over 300 us after VDD is up). The fix is not in yet.
-     - partly
+     - vdd_monitor block testbench at five corners, at the crossings and in ten mismatch samples, and the power-up testbench (powerup_vdd_good 0.916 to 0.981 V, powerup_safe_hold 0.03 to 0.10 us). Replaced by R19.
+     - yes
    * - R14
      - One program run took over 38 CPU minutes at ss, and the function deck at five corners would take about 14 CPU hours.
      - serious
@@ -168,8 +168,8 @@ netlists and in runs outside sign-off.
      - SAFE_H during a pulse drops the program gate while the pull-up is on, so FSOURCE jumps about 1 V.
      - minor
      - SAFE_H ends a pulse through the same interlock as an FS_EN fall.
-     - brownout testbench with a VDD dip to 0.8 V in a pulse at fs and sf (rows brownout_unselected, brownout_overlap). The dip does not raise SAFE_H with the present detector, so the case is not reached yet, and the fix is not in.
-     - partly
+     - brownout testbench with a VDD dip to 0.8 V in a pulse and between pulses at fs and sf (rows brownout_unselected, brownout_overlap): the dip raises SAFE_H to VDDH, no link opens, the largest unselected current is 0.70 uA at fs and 0.80 uA at sf and the overlap 2.6 and 0.29 uA.
+     - yes
    * - F6
      - The locked overlap row is held at VDDH 3.0 V only.
      - minor
@@ -182,3 +182,87 @@ netlists and in runs outside sign-off.
      - A wake from a long sleep with arbitrary flip-flop states, and RD or PGM held high past the 20 us cap.
      - Icarus testbench of the logic around the model.
      - no
+
+A review of the corners work ran the whole-macro function testbench over its
+first microsecond at tt with the logic as kit-cell transistors and with the
+logic event-driven through ngspice's d_cosim, and read fsource, power_gate
+and the power-up, brown-out and modes testbenches. A reading of the changed
+plan added cases G1 to G6, worked by hand from the kit's HBT, resistor and
+cell models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 20 5
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R16
+     - Every whole-macro row is measured at tt alone. With numelt_ctrl as 1,704 PSP transistors the function testbench needs gear and a 0.3 ns step limit, costs about 92 CPU minutes at tt and had not finished at ss after 100 CPU minutes, and load_mismatch has never run.
+     - serious
+     - numelt_ctrl runs event-driven in every whole-macro testbench, as its gate-level netlist in Icarus through d_cosim, behind kit cells on VDD_SW at each boundary. The transistor-logic function run at tt stays as a make target beside it.
+     - function, load and test_read at five corners in CI, load_mismatch in ten samples, and the table of the two forms of the logic.
+     - no
+   * - R17
+     - The function testbench skips four corners by a parameter of its own, and about 30 whole-macro runs must still fit the CI budget on two cores.
+     - serious
+     - The parameter goes. Each whole-macro testbench is as short as its rows allow, and solver settings are chosen by measurement.
+     - CI log with each testbench's CPU time, and the README's CPU table.
+     - no
+   * - R18
+     - With no link current FSOURCE is not returned to ground. A 0.2 us VDDH ramp leaves the pull-up gate about 2 V below VDDH with VDD at 0, because its off path is 37 kohm into about 3.6 pF, and after a pulse on an open link the gate hangs near threshold. This gives powerup_link 2.5 to 3.5 uA, brownout_unselected 11 to 15 uA, brownout_overlap 118 to 210 uA and modes_unselected 1.23 uA.
+     - serious
+     - A clamp from VDDH to the pull-up gate, on once the fall ramp has ended or the slice safe signal is high, and a hold of the pull-down on by that signal, both working from VDDH alone. The slope-limited off path stays for the intact-link fall.
+     - powerup rows at five corners and brownout rows at fs and sf, all met; modes rows at fs and sf, in the README.
+     - yes
+   * - R19
+     - The VDD-good detector never releases SAFE_H at ss and sf and holds it 7 to 94 us elsewhere, because its trip rests on two stacked hv thresholds against the leakage of five long PMOS diodes.
+     - serious
+     - vdd_monitor, a block of its own, trips on VDD against an HBT base-emitter voltage with a PTAT term, with a bias of tens of nA and hysteresis.
+     - vdd_monitor block testbench at five corners over -40, 27 and 85 C (rising trip 0.906 to 0.957 V, falling 0.884 to 0.940 V, hysteresis 15.6 to 23.0 mV), at the four crossings (0.877 to 0.968 V) and in ten mismatch samples at tt (nine ran through, 0.863 to 0.958 V; one stopped); rows powerup_vdd_good and powerup_safe_hold met at five corners. The detector is biased from VDD (4 to 20 uA) only while ARM is high, so its standby draw is 0.2 to 9.6 nA with ARM low, instead of tens of nA from VDDH at all times.
+     - yes
+   * - R20
+     - FS_LOW trips near 0.5 V, so LOAD rose with FSOURCE at 50.4 mV at fs after a reset in a pulse.
+     - serious
+     - FS_LOW follows the pull-down gate sensed at VDDH, then a settle that covers the slowest corner's RC of FSOURCE through the pull-down.
+     - modes_fsource_load at fs and sf, safety_fsource, and the fsource block testbench at five corners.
+     - yes
+   * - G1
+     - The CPU budget summed to exactly 200 minutes with no margin and no line for the build and layout checks, from figures measured at tt alone, while ff and ss stopped early with the logic co-simulated.
+     - serious
+     - Time a full run at every corner with the chosen settings before fixing deck lengths, keep 20 % margin, and compare every figure at reltol 1e-3 and 1e-4 at one corner.
+     - CI log with each testbench's CPU minutes, and the table of the two tolerances.
+     - no
+   * - G2
+     - SAFE_H in a pulse forces every slice's shifter directly, so the program gate drops in about 1 ns with about 29 mA in the pull-up, FSOURCE jumps about 1.2 V and each unselected node passes about 17 uA.
+     - serious
+     - A latch on VDDH marks a running pulse. SAFE_H forces the FS_EN shifter at once, and the slices take a second signal that waits for the pull-up to be sensed off during a pulse and follows SAFE_H at once otherwise.
+     - brownout rows at fs and sf (met), and the SAFE_H case of the fsource block testbench.
+     - yes
+   * - G3
+     - An adc_bridge reads unknown between its two thresholds, and the kit's flip-flop model turns a clock edge through unknown into an unknown state.
+     - serious
+     - Single-threshold bridges at half of the corner's VDD and dac levels from the corner's VDD. An unknown input or output after the reset release fails the testbench.
+     - the unknown count that every whole-macro testbench prints.
+     - no
+   * - G4
+     - The kit's HBT self-heating stalls a simulation at zero current and when cold, and every power-up testbench starts at zero current, with ss and sf at -40 C.
+     - serious
+     - Every npn13G2 is instanced with selft=0. At 50 nW its self-heating is under 1 mK.
+     - powerup at ss and sf, and the vdd_monitor block testbench at -40 C, run through with selft=0 on every npn13G2.
+     - yes
+   * - G5
+     - A trip whose spreads cancel fully sits near the npn13G2 zero-TC point of about 1.09 V, above the window and above the 1.08 V supply minimum.
+     - minor
+     - The trip is under-compensated on purpose, near 0.93 V at 27 C, and vdd_monitor gets a mismatch run.
+     - vdd_monitor block testbench at five corners, both temperature ends and in mismatch.
+     - yes
+   * - G6
+     - An FS_LOW comparator near ground needs hv PMOS inputs, which leave about 80 mV for the tail at ss, -40 C and VDD 1.08 V, and from VDDH it needs a standing bias outside the standby budget.
+     - minor
+     - FS_LOW follows the pull-down gate sensed at VDDH and a settle.
+     - modes_fsource_load at fs and sf.
+     - yes

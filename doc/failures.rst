@@ -234,3 +234,30 @@ and the change that fixed it. The bench and corner name the run that showed it.
    * - bit_slice, block testbench, crossings fast_hot_low and rc_low_ss (res and cap at their low corner)
      - The test-read differential at the strobe was 43.7 and 42.3 mV, under the 50 mV of the normal read's margin rule (49.5 mV at the locked ff corner). The 10 kohm rppd reference falls to about 9 kohm at the low resistance corner, while the blown-link model keeps its set resistance, so the 6 kohm case keeps about 3 kohm of the test current's swing. Every test read still decided right.
      - None. The rule binds the normal read, and the test-read margin is printed as a stretch row of the crossings configuration.
+   * - powerup testbench, tt, ss and fs, vdd_monitor and fsource repaired together
+     - The 20 us ramp stopped with "timestep too small" at the package node, at ss and fs during the VDDH ramp (VDDH 0.74 and 0.51 V, VDD at 0) and at tt at the SAFE_H release. Each block had run through with the other's first cut. Removing any one of several capacitors (the SAFE_H follow capacitor of vdd_monitor, the pull-down lift or the SAFE_SLICE capacitors of fsource) moved or removed the stop, and KLU, rshunt of 1e12, gmin of 1e-10, abstol, vntol, itl4 and a 50 ns step limit did not remove it at every corner; the trapezoidal rule ran through at ss only.
+     - The power-up testbench uses gear with trtol=1 (ngspice's default is 7), under which the 20 us ramp runs through at tt, ss and fs, for about 40 % more time.
+   * - powerup testbench, 0.2 us ramp, five corners, vdd_monitor repaired
+     - The largest link current was 199 to 302 uA. The new detector releases SAFE_H 0.03 to 0.10 us after VDD reaches 1.0 V, while the logic preset to program still holds SEL_L0 high (the testbench drops it 1 us after FS_EN). The slice's shifter then raised the program gate in about 2 ns, and its 90 um program switch drew about 0.3 pC of channel charge through the intact link in a nanosecond. The old detector had hidden this by holding SAFE_H for tens of microseconds.
+     - The slices' select inputs pass a select_shifter, the level shifter with a release latch on VDDH: SAFE_H clears the latch and forces the output low, and the shifter follows its input again only once it has seen the select low with SAFE_H low. A select left high by logic that came up at random no longer raises the program gate. The 0.2 us ramp then gave 0.84 uA at tt and 1.02 uA at ff.
+   * - powerup testbench, 0.2 us ramp, ff, select_shifter
+     - The largest link current was 1.022 uA, a spike of about 0.2 ns in the selected link as SEL_L0 fell, while the shifter was still unreleased. The testbench's kit buffer drives SEL_L0 with no wire load, so SEL fell in about 0.15 ns; through the input device's overlap capacitance OUTB dipped by 50 mV, through the gate driver PG_L by 1.4 mV, and through the 90 um program switch the fuse node by 50 uV, which the intact link passed as up to 1.1 uA.
+     - A PMOS on while the latch is unreleased holds OUTB at VDDH. At 1 by 0.5 um the figure was still 1.104 uA (with KLU, see below); at 4 by 0.5 um it is 0.783 uA at ff, where the largest current comes from the VDDH ramp (0.665 uA). A 10 fF wire load on SEL_L0 alone also removed the spike, but the macro netlist carries no select wire load to back it, so it was not used.
+   * - brownout testbench, sf
+     - The operating point failed: Newton, gmin stepping, source stepping and the default transient operating point all ended in NaN in the vdd_monitor core. vdd_monitor alone converges at sf, and the deck without fsource or without the bit pair converged too. A node set of the monitor's core from its own operating point, KLU, gmin of 1e-10 and noopiter did not help in the transient.
+     - The testbench sets ngspice's transient operating point to ramp the supplies over 2 us in 10 ns steps (optran 0 1 1 10n 5u 2u), which converges.
+   * - program testbench, ss, and the power-up, brown-out and modes testbenches
+     - A program run at ss had not finished after 40 minutes, and 0.45 us of it took over 27 CPU minutes. At ss and sf (-40 C) ngspice's default sparse solver orders the matrix with several times the fill-in of the other corners. With the first-cut detector the same 1 us took 11 minutes, so the repaired blocks made it worse, but the ordering was the cause.
+     - The program, power-up, brown-out and modes testbenches use KLU: 0.45 us at ss then took 80 CPU seconds, and a whole program run 5 to 6 minutes at every corner. The program figures at ff agree with the default solver's run of the same netlist within 0.5 % (t_15ma_us 0.3398 against 0.3398 us, unselected 0.369 against 0.367 uA).
+   * - program testbench, tt, with KLU
+     - The operating point failed (Newton, gmin and source stepping, and the default transient operating point), in the vdd_monitor core.
+     - The testbench ends its operating-point search with the transient operating point, supplies ramped over 2 us (optran 1 1 1 10n 5u 2u), which converges.
+   * - program testbench, tt, trapezoidal rule with KLU, after the select shifter's hold PMOS went from 1 to 4 um
+     - Every run of the link-opening sweep (make opening-sweep) stopped with "timestep too small" at the package node at 0.381 us, as the rise starts, before any opening: the deck was the sign-off program deck with only topen appended. The same deck with 1 um had run through at all five corners.
+     - The program testbench uses gear with KLU, which ran past the point; a copy with trtol=1 was slower and was stopped.
+   * - fsource block testbench, crossings fast_hot_low and rc_high_ff
+     - Two cases of each run stopped with "timestep too small" (5.56 us at fast_hot_low, 0.28 and 3.78 us at rc_high_ff), naming the package node or an npn13G2 of vdd_monitor. With KLU the operating point of every case failed at tt, and with the transient operating point after KLU as well.
+     - Open. The block testbench keeps the default solver; the two crossings are listed as pending.
+   * - vdd_monitor, block testbench, tt, ten mismatch samples
+     - Sample 6 stopped with "timestep too small" at 37.1 us in an npn13G2 of the detector, during the slow sweep, so its trip is not printed. The nine other samples gave rising trips of 0.884 to 0.958 V and falling trips of 0.863 to 0.941 V over -40, 27 and 85 C, inside 0.85 to 1.0 V.
+     - Open.

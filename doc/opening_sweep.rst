@@ -66,12 +66,10 @@ Result
 ------
 
 The table below is ``build/opening_sweep.txt`` from ``make opening-sweep
-OPENING_JOBS=1`` at commit 7de0860, schematic, tt, VDDH 3.0 V. In that
-run the 1 us point ended after 17 s with an empty log, so the table script
-failed on its missing figures, as it should. The point was run again with
-``make build/opening_sweep/topen_1u`` and the table written with
-``tclsh scripts/opening_sweep.tcl build/opening_sweep.txt`` and the six run
-folders.
+OPENING_JOBS=3``, run on the schematic of this tree after the repairs of
+fsource (the pull-up clamp, the pulse latch and FS_LOW from the pull-down
+gate), vdd_monitor and the select shifter, at tt and VDDH 3.0 V, with the
+program testbench's gear integration and KLU. All six runs ran through.
 
 .. list-table::
    :header-rows: 1
@@ -85,75 +83,71 @@ folders.
      - t_15ma_us
      - hold_min_ma
    * - 20 ns
-     - 1.00205
-     - 1.695
-     - 0.442
-     - 2.984
-     - 46.7
-     - 0.3506
-     - 15.13
+     - 1.00222
+     - 1.701
+     - 0.436
+     - 2.980
+     - 46.8
+     - 0.3619
+     - 15.12
    * - 50 ns
-     - 1.00207
-     - 0.684
-     - 0.438
+     - 1.00225
+     - 0.668
+     - 0.437
      - 2.979
-     - 18.0
-     - 0.3506
-     - 15.13
+     - 18.4
+     - 0.3619
+     - 15.12
    * - 100 ns
-     - 1.00208
-     - 0.618
+     - 1.00222
+     - 0.372
+     - 0.436
+     - 2.978
+     - 8.99
+     - 0.3619
+     - 15.12
+   * - 200 ns
+     - 1.00223
+     - 0.374
      - 0.435
      - 2.979
-     - 8.98
-     - 0.3506
-     - 15.13
-   * - 200 ns
-     - 1.00208
-     - 0.613
-     - 0.424
-     - 2.979
-     - 4.34
-     - 0.3506
-     - 15.13
+     - 4.41
+     - 0.3619
+     - 15.12
    * - 500 ns
-     - 1.00208
-     - 0.628
-     - 0.438
+     - 1.00223
+     - 0.376
+     - 0.437
      - 2.979
      - 1.75
-     - 0.3506
-     - 15.13
+     - 0.3619
+     - 15.12
    * - 1 us
-     - 1.00208
-     - 0.622
+     - 1.00223
+     - 0.379
      - 0.438
      - 2.979
-     - 0.864
-     - 0.3506
-     - 15.13
+     - 0.869
+     - 0.3619
+     - 15.12
 
 The opening lifts FSOURCE by about 0.44 V, to 2.98 V, whatever its length,
-so the FSOURCE slope and the current that the unselected fuse nodes pass
-scale with the inverse of the opening time. At 20 ns the worst unselected
-link passes 1.70 uA during the opening (at 2.62 us), above the
-specification's 1 uA. At 50 ns it passes 0.68 uA, also during the opening.
-From 100 ns on, the largest unselected current comes from FSOURCE's own
-falling edge after FS_EN falls (0.61 to 0.63 uA), and the opening no longer
-sets it. The rise to 15 mA, the hold current and the peak ratio are settled
-before the link opens, so they do not move. The rows of the program
-testbench are met at every point, but a link that opened in 20 ns would miss
-the unselected-link limit, so the 1 uA row rests on the link opening in
-50 ns or more.
+so the FSOURCE slope during the opening and the current that the unselected
+fuse nodes pass scale with the inverse of the opening time. At 20 ns the
+worst unselected link passes 1.70 uA during the opening, above the
+specification's 1 uA, and at 50 ns 0.67 uA. From 100 ns on the opening no
+longer sets the largest unselected current (0.37 to 0.38 uA), which then
+comes from the ramps of FSOURCE. The rise to 15 mA, the hold current and the
+peak ratio are settled before the link opens, so they do not move. The rows
+of the program testbench are met at every point, but a link that opened in
+20 ns would miss the unselected-link limit, so the 1 uA row rests on the
+link opening in 50 ns or more. At the default 200 ns the figures are those
+of the sign-off program run of the same tree at tt.
 
-At the default 200 ns the testbench prints the figures of its earlier
-version to the printed digits, except overlap_ua (0.1520 against
-0.1562 uA) and unselected_max_ua (0.61284 against 0.61288 uA), both from
-runs in the same tree. The parameter expressions in the pulse sources or in
-the link instance move ngspice's time steps slightly, and these two small
-peaks follow them. A run with the run length written out as a number gave
-the same two values.
-
-This is a first record on the present fsource. Its pull-up and its
-FSOURCE-low detector (FS_LOW) are being repaired, and the sweep must be run
-again once they land.
+A first sweep on the earlier fsource, before its repairs, gave the same
+picture: 1.695 uA at 20 ns, 0.684 uA at 50 ns and 0.61 to 0.63 uA from
+100 ns on, where FSOURCE's own falling edge after FS_EN set the largest
+unselected current; in this tree that figure is 0.37 uA. A first
+attempt to repeat the sweep after the select shifter's hold PMOS was widened
+stopped in every run at 0.381 us with the trapezoidal rule (see the Design
+failures document), which the program testbench's gear integration removed.

@@ -2,12 +2,12 @@
 .subckt bit_slice VDD VDD_SW VDDH VSS FN_L FN_R SEL_L SEL_R SAFE_H LOAD TEST REF_L REF_R SAE RST_N DEF DOUT
 
 * program gate drive, left
-xshift_l SEL_L SAFE_H SEL_H_L SEL_HB_L VDD VDDH VSS level_shifter
+xshift_l SEL_L SAFE_H SEL_H_L SEL_HB_L VDD VDDH VSS select_shifter
 xdrv_lp PG_L SEL_HB_L VDDH VDDH sg13_hv_pmos w=4u l=0.5u      $ about 1 ns into the program gate
 xdrv_ln PG_L SEL_HB_L VSS VSS sg13_hv_nmos w=2u l=0.6u
 
 * program gate drive, right
-xshift_r SEL_R SAFE_H SEL_H_R SEL_HB_R VDD VDDH VSS level_shifter
+xshift_r SEL_R SAFE_H SEL_H_R SEL_HB_R VDD VDDH VSS select_shifter
 xdrv_rp PG_R SEL_HB_R VDDH VDDH sg13_hv_pmos w=4u l=0.5u
 xdrv_rn PG_R SEL_HB_R VSS VSS sg13_hv_nmos w=2u l=0.6u
 

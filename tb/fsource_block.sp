@@ -29,7 +29,7 @@ xwire_low fs_low 0 cparasitic c=5f
 * selected link and its program switch
 vselected fsource selected_top 0
 xselected selected_top fuse_selected 0 efuse_model rset=2000 state={linkstate}
-xprogshift sel safe_slice prog_raw prog_rawb vdd vddh 0 level_shifter
+xprogshift sel safe_slice prog_raw prog_rawb vdd vddh 0 select_shifter
 xprogdrvp prog_gate prog_rawb vddh vddh sg13_hv_pmos w=4u l=0.5u
 xprogdrvn prog_gate prog_rawb 0 0 sg13_hv_nmos w=2u l=0.6u
 xprogram fuse_selected prog_gate 0 0 sg13_hv_nmos w=90u l=0.6u ng=18

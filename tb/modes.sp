@@ -14,8 +14,9 @@ Numelt mode changes: the logic with one bit pair
 .include tb/efuse_model.sp
 
 * Gear integration, because trapezoidal integration rings on the logic's
-* internal nodes (the kit's PSP model has no voltage limiting).
-.option method=gear
+* internal nodes (the kit's PSP model has no voltage limiting). KLU, as in the
+* program testbench, for the fill-in of the default solver at -40 C.
+.option method=gear klu
 
 * supplies and package
 vvdd VDD 0 {vdd}
@@ -150,6 +151,10 @@ cvalid VALID 0 20f
 
 .control
 set num_threads=1
+* At sf the operating point failed in every ngspice method, ending in NaN in
+* the vdd_monitor core, as in the brown-out testbench; the transient operating
+* point with the supplies ramped over 2 us converges.
+optran 0 1 1 10n 5u 2u
 save v(VDD) v(RST_N) v(RD) v(PGM) v(BUSY) v(VALID) v(FS_EN) v(FS_LOW) v(FSOURCE) v(RAIL1)
 save v(LOAD) v(SAE) v(TEST) v(REF_L) v(REF_R) v(DOUT0) v(DOUT1)
 save v(SEL_L0) v(SEL_R0) v(SEL_L1) v(SEL_R1)

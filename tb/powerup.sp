@@ -42,7 +42,13 @@ xwire_low FS_LOW 0 cparasitic c=5f
 * rail and intact links
 .include tb/pair_links.sp
 
-.option method=gear
+* trtol=1 (ngspice's default is 7): with vdd_monitor and fsource together the
+* 20 us ramp stopped with 'timestep too small' at the package node at tt, ss
+* and fs, during the VDDH ramp or at the SAFE_H release, at points that moved
+* with any small change of either block; with the tighter truncation-error
+* control every corner ran through, for about 40 % more time. KLU, as in the
+* program testbench, for the fill-in of the default solver at -40 C.
+.option method=gear trtol=1 klu
 
 .control
 set num_threads=1

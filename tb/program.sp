@@ -55,8 +55,22 @@ xfuses FSOURCE 0
 + FN_R0 FN_R1 FN_R2 FN_R3 FN_R4 FN_R5 FN_R6 FN_R7 FN_R8 FN_R9 FN_R10 FN_R11 FN_R12 FN_R13 FN_R14 FN_R15
 + fuse_array_model topen={topen}
 
+* KLU: at ss and sf (-40 C) ngspice's default sparse solver orders this
+* matrix with several times the fill-in of the other corners, and a program
+* run at ss did not finish in 40 minutes; with KLU 0.45 us at ss took 80 CPU
+* seconds against over 27 minutes. Gear: with the trapezoidal rule the run at
+* tt stopped with 'timestep too small' at the package node at 0.381 us, as
+* the rise starts, after a change in the select shifter's output load; gear
+* ran past it.
+.option klu method=gear
+
 .control
 set num_threads=1
+* With KLU the operating point at tt failed (Newton, gmin and source
+* stepping, and the default transient operating point) in the vdd_monitor
+* core; the transient operating point with the supplies ramped over 2 us
+* converges, as in the brown-out testbench.
+optran 1 1 1 10n 5u 2u
 save v(FS_EN) v(FSOURCE) v(VDD) vvddh#branch v(xfuses.xlink_l3.open)
 foreach side l r
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -30,16 +30,17 @@ bits once, latches them on DOUT and switches its read path and logic off.
 ## Results
 
 Figures come from the schematic (no block is drawn yet). The program rows are
-from the sign-off run `signoff run signoff/numelt.toml`, testbench `program`,
-which writes bit 3 with one pulse at VDDH 3.0 V. The full table that a run
-writes is `build/signoff/numelt/spec/table.md`.
+from the run `signoff sim signoff/numelt.toml program --corner tt,ss,ff,sf,fs`
+of this tree, testbench `program`, which writes bit 3 with one pulse at VDDH
+3.0 V (gear integration and KLU). The full table that a sign-off run writes is
+`build/signoff/numelt/spec/table.md`.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| program_rise | at most 0.5 us | 0.351 | 0.36 | 0.328 | 0.327 | 0.438 |
-| program_hold | at least 12 mA | 15.2 | 15.4 | 15.1 | 15.4 | 15.1 |
-| program_peak | at most 1.3 | 1.002 | 1.002 | 1.002 | 1.002 | 1.002 |
-| program_overlap | at most 100 uA | 0.154 | 0.00232 | 1.78 | 0.0114 | 0.868 |
+| program_rise | at most 0.5 us | 0.362 | 0.372 | 0.339 | 0.337 | 0.452 |
+| program_hold | at least 12 mA | 15.1 | 15.1 | 15.4 | 15.2 | 15.2 |
+| program_peak | at most 1.3 | 1.002 | 1.002 | 1.003 | 1.002 | 1.002 |
+| program_overlap | at most 100 uA | 0.0003 | 0.0000003 | 0.046 | 0.0000013 | 0.015 |
 
 The whole-macro rows have figures at tt only. The function testbench
 (`tb/function.sp`) starts the macro asleep, writes bit 3 by PGM and reloads
@@ -66,41 +67,58 @@ run by hand with `signoff sim tb/macro.toml load --corner tt` and
 | test_read_6k | 0 errors | 0 | test_read |
 | test_read_16k | 0 errors | 0 | test_read |
 
-The power-up and brown-out testbenches simulate fsource and one bit pair
-with their four links, without the logic, whose outputs are preset high. The
-power-up testbench (`tb/powerup.sp`) raises VDDH to 3.6 V first and then VDD,
-with ramps of 0.2 and 20 us, and runs in sign-off at every corner. The
-brown-out testbench (`tb/brownout.sp`) dips VDD to 0.8 V for 2 us, once in a
-program pulse and once between two pulses, and runs at fs and sf. Their
-figures below are from
-`signoff sim signoff/numelt.toml powerup --corner CORNER` and the same for
-brownout, on the schematic. The rows are the project's own.
+The power-up and brown-out testbenches simulate vdd_monitor, fsource and one
+bit pair with their four links, without the logic, whose outputs are preset
+high. The power-up testbench (`tb/powerup.sp`) raises VDDH to 3.6 V first and
+then VDD, with ramps of 0.2 and 20 us, and runs in sign-off at every corner.
+The brown-out testbench (`tb/brownout.sp`) dips VDD to 0.8 V for 2 us, once in
+a program pulse and once between two pulses, and runs at fs and sf. The rows
+are the project's own. The power-up figures below are from the run
+`signoff sim signoff/numelt.toml powerup --corner tt,ss,ff,sf,fs` and the
+brown-out figures from `signoff sim signoff/numelt.toml brownout --corner fs,sf`,
+on the schematic of this tree.
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| powerup_link | at most 1 uA | 0.814 | 0.888 | 1.0003 | 0.889 | 0.703 |
+| powerup_link | at most 1 uA | 0.728 | 0.899 | 0.783 | 0.886 | 0.608 |
 | powerup_opened | 0 links | 0 | 0 | 0 | 0 | 0 |
-| powerup_fsource | at most 20 mV | 0.0019 | 0.0023 | 0.0015 | 0.0019 | 0.0014 |
+| powerup_fsource | at most 20 mV | 0.151 | 0.182 | 0.132 | 0.294 | 0.119 |
 | powerup_fsource_vddh | at most 20 mV | 0.0058 | 0.0052 | 0.0061 | 0.0046 | 0.0069 |
 | powerup_fsource_settle | at most 1 us | 0 | 0 | 0 | 0 | 0 |
-| powerup_vdd_good | 0.85 to 1.0 V | 1.2 | not released | 1.32 | not released | 1.08 |
-| powerup_safe_hold | at most 1 us | 94 | over 300 | 7.3 | over 300 | 40.7 |
-| brownout_unselected | at most 1 uA | | | | 0.589 | 0.383 |
-| brownout_overlap | at most 100 uA | | | | 0.0000039 | 0.0147 |
+| powerup_vdd_good | 0.85 to 1.0 V | 0.952 | 0.981 | 0.931 | 0.977 | 0.916 |
+| powerup_safe_hold | at most 1 us | 0.044 | 0.101 | 0.029 | 0.104 | 0.037 |
+| brownout_unselected | at most 1 uA | | | | 0.796 | 0.701 |
+| brownout_overlap | at most 100 uA | | | | 0.286 | 2.64 |
 
-The pull-up gate of fsource is clamped to VDDH under SAFE_SLICE, so the
-0.2 us VDDH ramp no longer lifts FSOURCE. The link current that remains in
-that ramp (0.70 to 0.89 uA) flows while VDDH is below about 1 V, where nothing
-conducts yet, through the capacitance of FSOURCE and of the program gates. The
-1.0003 uA at ff is a spike of about 0.1 ns in the selected link as SEL_L0
-falls, from the program gate through the overlap capacitance of the program
-switch, while SAFE_H still holds the shifter. The VDD-good detector holds
-SAFE_H for microseconds after VDD is up, so in the power-up testbench no pulse
-starts and the FSOURCE settle figure does not exercise an FS_EN fall with
-current flowing. In the brown-out testbench the dip does not raise SAFE_H, so
-the pulse in the first run goes on and the link opens, and the figures come
-from the end of that pulse on the opened link and from the dip between pulses.
-The testbench drops SEL 1.5 us after FS_EN, after FS_LOW, as the logic does.
+vdd_monitor compares VDD against an npn13G2 base-emitter voltage with a PTAT
+term (a bandgap comparison of two HBT groups, 1:8, with equal rhigh units),
+biased only while ARM is high, and releases SAFE_H 0.03 to 0.10 us after VDD
+reaches 1.0 V. In its block testbench (`tb/vdd_monitor_block.sp`, run
+`signoff sim tb/blocks.toml vdd_monitor_block --corner tt,ss,ff,sf,fs`) the
+rising trip lies between 0.906 and 0.957 V and the falling trip between 0.884
+and 0.940 V over the five corners at -40, 27 and 85 C, with 15.6 to 23.0 mV
+of hysteresis; it draws 4 to 20 uA from VDD and 0.5 to 1.2 uA from VDDH while
+armed, and 0.2 to 9.6 nA from VDD with ARM low. The slices' select inputs pass
+a select shifter that, once SAFE_H has acted, follows the select again only
+after seeing it low, so a select left high by logic that came up at random
+does not raise a program gate when SAFE_H releases. The largest link current
+of the power-up comes from the 0.2 us VDDH ramp itself, through the
+capacitance of FSOURCE and the program gates while VDDH is below about 1 V.
+In the brown-out testbench the dip raises SAFE_H, which ends the pulse
+through the FS_EN interlock, and no link opens in either run.
+
+Both testbenches use gear with trtol=1 and KLU. With ngspice's default trtol
+of 7 the 20 us power-up ramp stopped with "timestep too small" at three
+corners, at points that moved with any small change of the two blocks, and
+KLU replaces the default sparse solver, whose ordering at -40 C made every
+run several times slower. The whole deck's operating point at sf, with the
+supplies up, fails in every method except ngspice's transient operating point
+with the supplies ramped, which the brown-out, modes and program testbenches
+therefore use. The architecture's aim of under 2 CPU minutes a run is not
+met: a power-up run (both ramps) took 145 to 157 s of wall time, and a
+brown-out run (both dips) about 7 minutes at fs and 9 minutes at sf, in the
+runs that gave the figures above, on a machine running eight to ten
+simulations at once.
 
 The modes testbench (`tb/modes.sp`) runs the logic, power_gate, fsource and
 one bit pair through a TR 11 read, a reset in a pulse, RD as a pulse ends, a
@@ -111,8 +129,8 @@ costs about 50 CPU minutes, so it runs by hand with
 settle of 0.79 us (limit 1 us) and 1.23 uA in an unselected link (limit
 1 uA). At sf it does not yet run through.
 
-The unselected-link figure of the program runs (VDDH 3.0 V) is 0.451 to
-0.789 uA over the five corners. Every row stays open in `signoff/pending` until
+The unselected-link figure of the program runs (VDDH 3.0 V) is 0.270 to
+0.437 uA over the five corners. Every row stays open in `signoff/pending` until
 it is met at all five corners (and, for load_mismatch, in ten mismatch
 samples), so the sign-off verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
