@@ -23,7 +23,7 @@ build/rtl/numelt_ctrl.sp: build/rtl/numelt_ctrl.v scripts/netlist.tcl
 	tclsh scripts/netlist.tcl build/rtl/numelt_ctrl.v $@
 
 function: rtl
-	signoff sim signoff/numelt.toml function --corner $(CORNER) --samples 0 --at every_corner=1
+	signoff sim tb/macro.toml function --corner $(CORNER) --samples 0 --at every_corner=1
 
 # run every configuration whole, then list what is open
 test: rtl

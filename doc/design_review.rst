@@ -88,7 +88,7 @@ that bench exists in this tree and runs ("deck only" means that the testbench is
      - The Miller capacitor limits the rate of FSOURCE minus the gate voltage. A repeat pulse on a link that opened only partly keeps the gate near threshold, so FSOURCE moves about twice as fast as with an intact link and an unselected node passes 1.8 uA.
      - serious
      - The slope limit is set for the open-link case, with a pull-up large enough that the intact case needs little overdrive.
-     - a pulse on an open link in the modes testbench, inside its unselected-link figure (1.23 uA at fs). The program testbench runs one pulse only.
+     - a pulse on an open link in the modes testbench, inside its unselected-link figure (1.23 uA at fs before the fsource repairs; not yet run through after them), and the open-link case of the fsource block testbench. The program testbench runs one pulse only.
      - partly
 
 A review of the first cut found the cases below. They were worked on the
@@ -120,7 +120,7 @@ netlists and in runs outside sign-off.
      - FS_LOW trips near 0.5 V, and LOAD rises one cycle later, so a load can start with FSOURCE far above 20 mV.
      - serious
      - FS_LOW asserts only with the pull-down fully on and FSOURCE within a few tens of mV of ground.
-     - modes testbench (row modes_fsource_load, 50.4 mV at fs after a reset in a pulse) and safety_fsource at every corner. The fix is not in yet.
+     - modes testbench (row modes_fsource_load, 50.4 mV at fs after a reset in a pulse before the fix) and safety_fsource at every corner. The fix is in (design review R20); the modes testbench has not yet run through with it, and the fsource block testbench gives 0.06 to 0.08 mV of FSOURCE when FS_LOW asserts at the crossings where it runs through.
      - partly
    * - R13
      - The VDD-good detector trips at 0.58 to 0.82 V, below 0.5 V at ss.
@@ -228,8 +228,8 @@ cell models.
      - FS_LOW trips near 0.5 V, so LOAD rose with FSOURCE at 50.4 mV at fs after a reset in a pulse.
      - serious
      - FS_LOW follows the pull-down gate sensed at VDDH, then a settle that covers the slowest corner's RC of FSOURCE through the pull-down.
-     - modes_fsource_load at fs and sf, safety_fsource, and the fsource block testbench at five corners.
-     - yes
+     - modes_fsource_load at fs and sf (the modes testbench has not run through with the fix: see the README), safety_fsource, and the fsource block testbench (0.06 to 0.08 mV of FSOURCE when FS_LOW asserts at the slow_cold and rc_low_ss crossings).
+     - partly
    * - G1
      - The CPU budget summed to exactly 200 minutes with no margin and no line for the build and layout checks, from figures measured at tt alone, while ff and ss stopped early with the logic co-simulated.
      - serious
@@ -264,5 +264,5 @@ cell models.
      - An FS_LOW comparator near ground needs hv PMOS inputs, which leave about 80 mV for the tail at ss, -40 C and VDD 1.08 V, and from VDDH it needs a standing bias outside the standby budget.
      - minor
      - FS_LOW follows the pull-down gate sensed at VDDH and a settle.
-     - modes_fsource_load at fs and sf.
-     - yes
+     - modes_fsource_load at fs and sf, not yet run through with the fix (see R20).
+     - partly

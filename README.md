@@ -42,13 +42,18 @@ of this tree, testbench `program`, which writes bit 3 with one pulse at VDDH
 | program_peak | at most 1.3 | 1.002 | 1.002 | 1.003 | 1.002 | 1.002 |
 | program_overlap | at most 100 uA | 0.0003 | 0.0000003 | 0.046 | 0.0000013 | 0.015 |
 
-The whole-macro rows have figures at tt only. The function testbench
-(`tb/function.sp`) starts the macro asleep, writes bit 3 by PGM and reloads
-the word by RD. It is part of the same sign-off run, at tt alone, because one
-run costs about 92 CPU minutes. The load and test-read testbenches
-(`tb/load.sp`, `tb/test_read.sp`) cost 27 and 36 CPU minutes a corner and were
-run by hand with `signoff sim tb/macro.toml load --corner tt` and
-`signoff sim tb/macro.toml test_read --corner tt`.
+The whole-macro rows have figures at tt only, all from runs before
+vdd_monitor, the fsource repairs and the select shifters were in the macro.
+The function testbench (`tb/function.sp`) starts the macro asleep, writes
+bit 3 by PGM and reloads the word by RD. It used to run in sign-off at tt
+(about 92 CPU minutes); with the repaired blocks its one run at tt passed the
+110-minute limit, in CI and twice here, so it now runs by hand
+(`make`, which runs `signoff sim tb/macro.toml function --corner tt`) and
+its rows stay pending. The figures below are from its last CI run, before
+those changes. The load and test-read testbenches (`tb/load.sp`,
+`tb/test_read.sp`) cost 27 and 36 CPU minutes a corner and were run by hand
+with `signoff sim tb/macro.toml load --corner tt` and
+`signoff sim tb/macro.toml test_read --corner tt`, also before those changes.
 
 | Row | Limit | tt | Testbench |
 |---|---|---|---|
@@ -120,14 +125,18 @@ brown-out run (both dips) about 7 minutes at fs and 9 minutes at sf, in the
 runs that gave the figures above, on a machine running eight to ten
 simulations at once.
 
-The modes testbench (`tb/modes.sp`) runs the logic, power_gate, fsource and
-one bit pair through a TR 11 read, a reset in a pulse, RD as a pulse ends, a
-PGM on the first cycle after BUSY falls, and a pulse on an open link. One run
-costs about 50 CPU minutes, so it runs by hand with
-`signoff sim tb/macro.toml modes --corner fs`. At fs it gave 0 errors,
-50.4 mV of FSOURCE at the LOAD rise after the reset (limit 20 mV), an FSOURCE
-settle of 0.79 us (limit 1 us) and 1.23 uA in an unselected link (limit
-1 uA). At sf it does not yet run through.
+The modes testbench (`tb/modes.sp`) runs the logic, power_gate, vdd_monitor,
+fsource and one bit pair through a TR 11 read, a reset in a pulse, RD as a
+pulse ends, a PGM on the first cycle after BUSY falls, and a pulse on an open
+link. It runs by hand with `signoff sim tb/macro.toml modes --corner fs,sf`.
+With the repaired blocks it did not give figures: with the default solver it
+stopped with "timestep too small" at 0.377 us at fs, in an npn13G2 of
+vdd_monitor, and at the operating point at sf; with KLU and the ramped
+transient operating point neither run had finished after 70 minutes, on a
+machine running eight to ten simulations. Before the repairs it gave, at fs,
+0 errors, 50.4 mV of FSOURCE at the LOAD rise after the reset (limit 20 mV),
+an FSOURCE settle of 0.79 us and 1.23 uA in an unselected link (limit 1 uA).
+The modes rows stay pending.
 
 The unselected-link figure of the program runs (VDDH 3.0 V) is 0.270 to
 0.437 uA over the five corners. Every row stays open in `signoff/pending` until
@@ -147,13 +156,8 @@ a 0.2 ns limit, at 1.92 us with 0.4 ns and at 3.12 us with 0.5 ns (the 0.2 and
 where the time points fall, not of a margin, and a change to any block can
 move it. The trace is in the Design failures document.
 
-CI runs the function testbench at tt, the five program runs, the five
-power-up runs and the two brown-out runs. On two cores the function run sets
-the wall time, so it is the first testbench of the configuration. The last
-`.ci/run` on a clean clone, limited to two cores (`taskset -c 0,1`), took
-93 minutes, with 7899 s of ngspice time in all (function 5620 s, nearly all
-of it the run at tt; program 1937 s; powerup 280 s; brownout 62 s), within
-the 200 CPU minutes that CI may use. Its last line was `SIGNOFF OPEN`.
+CI runs the five program runs, the five power-up runs and the two brown-out
+runs; the function testbench is out of CI, as above.
 
 At the other corners the whole-macro testbenches are much slower. Run by hand,
 the function testbench at ss had not finished after 100 CPU minutes, and the
@@ -179,7 +183,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the logic, writes its transistor netlist and runs the function testbench at the typical corner (`CORNER=ss` and so on for others), which prints the word it wrote and the word it read (about 84 CPU minutes at tt) |
+| `make` | synthesises the logic, writes its transistor netlist and runs the function testbench at the typical corner (`CORNER=ss` and so on for others), which prints the word it wrote and the word it read (over 110 CPU minutes at tt) |
 | `make test` | runs the project's script tests and then `signoff run` on every configuration in `signoff/`, and prints the pending list and each bench's run time |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`.
