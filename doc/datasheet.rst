@@ -75,11 +75,17 @@ Blocks
    * - Block
      - File
      - Supply
-   * - FSOURCE switch, non-overlap generator, slope-limited gate drives, VDD-good and FSOURCE-low detectors
+   * - FSOURCE switch, non-overlap generator, slope-limited gate drives, pull-up clamp, pulse latch and FSOURCE-low detector
      - spice/fsource.sp
+     - VDD, VDDH
+   * - VDD-good detector (bandgap comparison on two npn13G2 groups), ARM shifter and SAFE_H driver
+     - spice/vdd_monitor.sp
      - VDD, VDDH
    * - Level shifter with safe force
      - spice/level_shifter.sp
+     - VDD, VDDH
+   * - Select shifter: level shifter with a release latch, for the program gates
+     - spice/select_shifter.sp
      - VDD, VDDH
    * - Bit slice (program NMOS, read clamps, loads, sense flip-flop)
      - spice/bit_slice.sp
@@ -96,6 +102,46 @@ Blocks
    * - Load sequencer and program control, 29 flip-flops, 1704 transistors
      - rtl/numelt_ctrl.sv
      - VDD_SW
+
+Power-up and brown-out
+----------------------
+
+SAFE_H from vdd_monitor forces every level shifter to its safe output while
+VDD is below the detector's trip, and the slices' select shifters follow a
+select again only after seeing it low, so flip-flops that come up at random
+cannot start a pulse. The figures are from the schematic, in the runs
+``signoff sim signoff/numelt.toml powerup --corner tt,ss,ff,sf,fs`` and
+``signoff sim signoff/numelt.toml brownout --corner fs,sf`` (VDDH 3.6 V in
+the power-up runs) and ``signoff sim tb/blocks.toml vdd_monitor_block
+--corner tt,ss,ff,sf,fs`` for the detector alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Five corners
+   * - VDD at the SAFE_H release, 20 us ramp
+     - 0.85 to 1.0 V
+     - 0.916 to 0.981 V
+   * - SAFE_H held past VDD reaching 1.0 V
+     - at most 1 us
+     - 0.03 to 0.10 us
+   * - Largest link current in a power-up with the logic preset to program
+     - at most 1 uA
+     - 0.61 to 0.90 uA
+   * - Detector trip, rising and falling, -40 to 85 C
+     - 0.85 to 1.0 V
+     - 0.906 to 0.957 V and 0.884 to 0.940 V
+   * - Detector hysteresis
+     - 
+     - 15.6 to 23.0 mV
+   * - Largest unselected link current, VDD dip to 0.8 V for 2 us (fs, sf)
+     - at most 1 uA
+     - 0.70 and 0.80 uA
+   * - Detector current from VDD with ARM low, -40 to 85 C
+     - 
+     - 0.2 to 9.6 nA
 
 Whole macro at the typical corner
 ---------------------------------

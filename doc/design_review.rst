@@ -222,7 +222,7 @@ cell models.
      - The VDD-good detector never releases SAFE_H at ss and sf and holds it 7 to 94 us elsewhere, because its trip rests on two stacked hv thresholds against the leakage of five long PMOS diodes.
      - serious
      - vdd_monitor, a block of its own, trips on VDD against an HBT base-emitter voltage with a PTAT term, with a bias of tens of nA and hysteresis.
-     - vdd_monitor block testbench at five corners over -40, 27 and 85 C (rising trip 0.906 to 0.957 V, falling 0.884 to 0.940 V, hysteresis 15.6 to 23.0 mV), at the four crossings (0.877 to 0.968 V) and in ten mismatch samples at tt (nine ran through, 0.863 to 0.958 V; one stopped); rows powerup_vdd_good and powerup_safe_hold met at five corners. The detector is biased from VDD (4 to 20 uA) only while ARM is high, so its standby draw is 0.2 to 9.6 nA with ARM low, instead of tens of nA from VDDH at all times.
+     - vdd_monitor block testbench at five corners over -40, 27 and 85 C (rising trip 0.906 to 0.957 V, falling 0.884 to 0.940 V, hysteresis 15.6 to 23.0 mV), at the four crossings (0.877 to 0.968 V) and in ten mismatch samples at each of the five corners (48 of 50 ran through, 0.853 to 0.966 V; two stopped); rows powerup_vdd_good and powerup_safe_hold met at five corners. The detector is biased from VDD (4 to 20 uA) only while ARM is high, so its standby draw is 0.2 to 9.6 nA with ARM low, instead of tens of nA from VDDH at all times.
      - yes
    * - R20
      - FS_LOW trips near 0.5 V, so LOAD rose with FSOURCE at 50.4 mV at fs after a reset in a pulse.

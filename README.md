@@ -103,7 +103,11 @@ reaches 1.0 V. In its block testbench (`tb/vdd_monitor_block.sp`, run
 rising trip lies between 0.906 and 0.957 V and the falling trip between 0.884
 and 0.940 V over the five corners at -40, 27 and 85 C, with 15.6 to 23.0 mV
 of hysteresis; it draws 4 to 20 uA from VDD and 0.5 to 1.2 uA from VDDH while
-armed, and 0.2 to 9.6 nA from VDD with ARM low. The slices' select inputs pass
+armed, and 0.2 to 9.6 nA from VDD with ARM low. In ten fixed-seed mismatch
+samples at each of the five corners (`signoff sim tb/blocks.toml
+vdd_monitor_block --corner CORNER --samples 10`), 48 of the 50 runs ran
+through with every trip between 0.853 and 0.966 V; one sample at tt and one at
+ff stopped with "timestep too small" in an npn13G2 of the detector. The slices' select inputs pass
 a select shifter that, once SAFE_H has acted, follows the select again only
 after seeing it low, so a select left high by logic that came up at random
 does not raise a program gate when SAFE_H releases. The largest link current
@@ -157,7 +161,16 @@ where the time points fall, not of a margin, and a change to any block can
 move it. The trace is in the Design failures document.
 
 CI runs the five program runs, the five power-up runs and the two brown-out
-runs; the function testbench is out of CI, as above.
+runs; the function testbench is out of CI, as above. The last `.ci/run` on a
+clean clone of this tree, limited to two cores (`taskset -c 0,1`) with an
+empty HOME, took 28 min 54 s of wall time and 3238 CPU seconds (54 CPU
+minutes, against the 200 CPU minutes that CI may use), with 3246 s of
+ngspice time: program 1651 s for five runs, powerup 829 s for five runs and
+brownout 766 s for two. Its last line was `SIGNOFF OPEN`, and its figures are
+those of the tables above. signoff notes that the brown-out testbench's
+operating point came from ngspice's transient fallback (the supplies ramped
+over 2 us, as above), so a node could be unsettled at its start; the dip
+comes 1.3 us into the run.
 
 At the other corners the whole-macro testbenches are much slower. Run by hand,
 the function testbench at ss had not finished after 100 CPU minutes, and the
