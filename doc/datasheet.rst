@@ -148,8 +148,11 @@ Whole macro at the typical corner
 
 The whole-macro testbenches simulate every block and the logic netlist as
 transistors, with 32 link models, the package on VDDH and a kit buffer on
-every input. Each run costs 27 to 92 CPU minutes, so only the function
-testbench is in CI, and only at tt.
+every input. Each run cost 27 to 92 CPU minutes before vdd_monitor, the
+fsource repairs and the select shifters were in the macro, and the figures
+below are from those runs. With them the function testbench's run at tt
+passed its 110-minute limit, so no whole-macro testbench is in CI now; they
+run by hand from tb/macro.toml.
 
 .. list-table::
    :header-rows: 1
