@@ -47,7 +47,7 @@ vdd_monitor, the fsource repairs and the select shifters were in the macro.
 The function testbench (`tb/function.sp`) starts the macro asleep, writes
 bit 3 by PGM and reloads the word by RD. It used to run in sign-off at tt
 (about 92 CPU minutes); with the repaired blocks its one run at tt passed the
-110-minute limit, in CI and twice here, so it now runs by hand
+110-minute limit, in CI and in a run here, so it now runs by hand
 (`make`, which runs `signoff sim tb/macro.toml function --corner tt`) and
 its rows stay pending. The figures below are from its last CI run, before
 those changes. The load and test-read testbenches (`tb/load.sp`,
