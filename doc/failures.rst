@@ -262,5 +262,5 @@ and the change that fixed it. The bench and corner name the run that showed it.
      - Sample 6 stopped with "timestep too small" at 37.1 us in an npn13G2 of the detector, during the slow sweep, so its trip is not printed. The nine other samples gave rising trips of 0.884 to 0.958 V and falling trips of 0.863 to 0.941 V over -40, 27 and 85 C, inside 0.85 to 1.0 V. Ten samples at each of ss, ff, sf and fs gave one more stop (ff, sample 1, at 214 us); over all 48 runs that ran through the trips lie between 0.853 and 0.966 V.
      - Open.
    * - function testbench, tt, CI and here
-     - Once vdd_monitor, the repaired fsource and the select shifters were in the macro, the one run at tt (transistor logic, gear, 0.3 ns step limit) passed the bench's 110-minute limit: in CI on two cores, and here in a run that had used 106 CPU minutes when it was stopped. A copy with KLU on the older netlist was stopped unfinished after 83 CPU minutes, and the first 0.5 us took over 16 minutes with either solver.
+     - Once vdd_monitor, the repaired fsource and the select shifters were in the macro, the one run at tt (transistor logic, gear, 0.3 ns step limit) passed the bench's 110-minute limit: in CI on two cores, and here in a run that had used 106 CPU minutes when it was stopped. A copy with KLU on the older netlist was stopped unfinished after 83 CPU minutes, and the first 0.5 us took over 16 minutes with either solver. A later run of the committed testbench by hand, alone on one core, was stopped unfinished after 108 CPU minutes.
      - Open. The testbench moved out of the sign-off configuration into tb/macro.toml and runs by hand; its rows stay pending until the logic runs event-driven in the whole-macro testbenches.

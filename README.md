@@ -137,7 +137,8 @@ With the repaired blocks it did not give figures: with the default solver it
 stopped with "timestep too small" at 0.377 us at fs, in an npn13G2 of
 vdd_monitor, and at the operating point at sf; with KLU and the ramped
 transient operating point neither run had finished after 70 minutes, on a
-machine running eight to ten simulations. Before the repairs it gave, at fs,
+machine running eight to ten simulations, nor in a second pair of runs
+stopped after 108 CPU minutes each. Before the repairs it gave, at fs,
 0 errors, 50.4 mV of FSOURCE at the LOAD rise after the reset (limit 20 mV),
 an FSOURCE settle of 0.79 us and 1.23 uA in an unselected link (limit 1 uA).
 The modes rows stay pending.
