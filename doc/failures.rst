@@ -264,3 +264,6 @@ and the change that fixed it. The bench and corner name the run that showed it.
    * - function testbench, tt, CI and here
      - Once vdd_monitor, the repaired fsource and the select shifters were in the macro, the one run at tt (transistor logic, gear, 0.3 ns step limit) passed the bench's 110-minute limit: in CI on two cores, and here in a run that had used 106 CPU minutes when it was stopped. A copy with KLU on the older netlist was stopped unfinished after 83 CPU minutes, and the first 0.5 us took over 16 minutes with either solver. A later run of the committed testbench by hand, alone on one core, was stopped unfinished after 108 CPU minutes.
      - Open. The testbench moved out of the sign-off configuration into tb/macro.toml and runs by hand; its rows stay pending until the logic runs event-driven in the whole-macro testbenches.
+   * - modes testbench, fs and sf, with vdd_monitor, the repaired fsource and the select shifters
+     - With the default solver the run at fs stopped with "timestep too small" at 0.377 us in an npn13G2 of vdd_monitor, and at sf the operating point failed in every ngspice method, ending in NaN in the vdd_monitor core. With KLU and the transient operating point with the supplies ramped over 2 us, neither run had finished after 70 minutes, nor in a second pair of runs stopped after 108 CPU minutes each.
+     - Open. The modes rows stay pending with their figures from before the repairs.

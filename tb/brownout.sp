@@ -51,11 +51,6 @@ xwire_low FS_LOW 0 cparasitic c=5f
 .nodeset v(xfsource.enable)=0 v(xfsource.rise)=0 v(xfsource.rise_b)=3.3 v(xfsource.fall)=3.3 v(xfsource.fall_b)=0
 .nodeset v(xfsource.clamp_on)=3.3 v(xfsource.clamp_gate)=0 v(xfsource.down_go)=3.3 v(xfsource.down_b)=0
 .nodeset v(xfsource.down_part)=0 v(xfsource.pulse)=0 v(xfsource.pulse_b)=3.3 v(xfsource.boost_b)=0
-* vdd_monitor starts in its VDD-good state, a guess with the values of
-* vdd_monitor alone at sf.
-.nodeset v(xmonitor.emit)=0.33 v(xmonitor.emit2)=0.39 v(xmonitor.mirror)=0.73 v(xmonitor.compare)=1.05 v(xmonitor.tail)=0.48
-.nodeset v(xmonitor.decide)=0 v(xmonitor.good)=1.08 v(xmonitor.good_b)=0 v(xmonitor.good_late)=1.08
-.nodeset v(xmonitor.hold)=0 v(xmonitor.hold_b)=3.3 v(xmonitor.vdd_bad)=0 v(xmonitor.safe_b)=3.3 v(SAFE_H)=0
 
 * trtol=1 (ngspice's default is 7), as in the power-up testbench: the run
 * stopped with 'timestep too small' at the package node at fs as the dip

@@ -56,8 +56,9 @@ vdata SRC_DIN 0 {vdd}
 vtest0 SRC_TR0 0 0
 vtest1 SRC_TR1 0 0
 
-* One run costs over an hour of CPU at tt, so CI would carry this testbench at
-* the typical corner alone. Set every_corner to 1 to run it at another corner.
+* One run costs over 110 CPU minutes at tt, so the testbench runs by hand from
+* tb/macro.toml and not in CI. It runs at the typical corner alone unless
+* every_corner is set to 1, as make sets it.
 .param every_corner=0
 vevery_corner every_corner 0 {every_corner}
 revery_corner every_corner 0 1k

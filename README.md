@@ -93,7 +93,7 @@ on the schematic of this tree.
 | powerup_vdd_good | 0.85 to 1.0 V | 0.952 | 0.981 | 0.931 | 0.977 | 0.916 |
 | powerup_safe_hold | at most 1 us | 0.044 | 0.101 | 0.029 | 0.104 | 0.037 |
 | brownout_unselected | at most 1 uA | | | | 0.796 | 0.701 |
-| brownout_overlap | at most 100 uA | | | | 0.286 | 2.64 |
+| brownout_overlap | at most 100 uA | | | | 0.286 | 2.65 |
 
 vdd_monitor compares VDD against an npn13G2 base-emitter voltage with a PTAT
 term (a bandgap comparison of two HBT groups, 1:8, with equal rhigh units),
