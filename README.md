@@ -163,16 +163,17 @@ move it. The trace is in the Design failures document.
 
 CI runs the five program runs, the five power-up runs and the two brown-out
 runs; the function testbench is out of CI, as above. The last `.ci/run` on a
-clean clone of this tree, limited to two cores (`taskset -c 0,1`) with an
-empty HOME, took 25 min 55 s of wall time and 2919 CPU seconds (49 CPU
-minutes, against the 200 CPU minutes that CI may use), with 2924 s of
-ngspice time: program 1487 s for five runs, powerup 747 s for five runs and
-brownout 690 s for two. An earlier clean-clone run of the same circuits and
-testbenches took 28 min 54 s and 3238 CPU seconds. Its last line was `SIGNOFF OPEN`, and its figures are
-those of the tables above. signoff notes that the brown-out testbench's
-operating point came from ngspice's transient fallback (the supplies ramped
-over 2 us, as above), so a node could be unsettled at its start; the dip
-comes 1.3 us into the run.
+clean clone of this tree, with the shared lock beside it and an empty HOME,
+took 9 min 16 s of wall time on eight cores and 2614 CPU seconds (44 CPU
+minutes, against the 200 CPU minutes that CI may use), with 2618 s of
+ngspice time: program 1334 s for five runs, powerup 731 s for five runs and
+brownout 553 s for two. The lock check passed, and the last line was
+`SIGNOFF OPEN`; its figures are those of the tables above. A run of the same
+circuits limited to two cores (`taskset -c 0,1`), one commit earlier, took
+25 min 55 s and 2919 CPU seconds. signoff notes that the brown-out
+testbench's operating point came from ngspice's transient fallback (the
+supplies ramped over 2 us, as above), so a node could be unsettled at its
+start; the dip comes 1.3 us into the run.
 
 At the other corners the whole-macro testbenches are much slower. Run by hand,
 the function testbench at ss had not finished after 100 CPU minutes, and the
