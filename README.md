@@ -168,9 +168,9 @@ took 9 min 16 s of wall time on eight cores and 2614 CPU seconds (44 CPU
 minutes, against the 200 CPU minutes that CI may use), with 2618 s of
 ngspice time: program 1334 s for five runs, powerup 731 s for five runs and
 brownout 553 s for two. The lock check passed, and the last line was
-`SIGNOFF OPEN`; its figures are those of the tables above. A run of the same
-circuits limited to two cores (`taskset -c 0,1`), one commit earlier, took
-25 min 55 s and 2919 CPU seconds. signoff notes that the brown-out
+`SIGNOFF OPEN`; its figures are those of the tables above. A run limited to two
+cores (`taskset -c 0,1`) at commit ba5af42, the same circuits with a
+brown-out node set since removed, took 25 min 55 s and 2919 CPU seconds. signoff notes that the brown-out
 testbench's operating point came from ngspice's transient fallback (the
 supplies ramped over 2 us, as above), so a node could be unsettled at its
 start; the dip comes 1.3 us into the run.
