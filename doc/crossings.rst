@@ -324,10 +324,14 @@ Testbench ``fsource_block`` (fsource with vdd_monitor, one link model, one
 program switch behind a select shifter and the package, schematic, several
 cases: an intact, an open and an absent link, a short pulse, SAFE_H in a
 pulse, the read load after FS_LOW and the idle currents). Each column is the
-run ``signoff sim tb/crossings.toml fsource_block --corner CROSSING``. At
-fast_hot_low two of the cases stopped with "timestep too small" at 5.56 us,
-and at rc_high_ff two at 0.28 and 3.78 us, naming the package node or an
-npn13G2 of vdd_monitor, so those columns print no worst-case figure.
+run ``signoff sim tb/crossings.toml fsource_block --corner CROSSING``, after
+the faster pull-down turn-off of the slow and hot program corner. The
+testbench runs each case with a 5 ns step limit and, where that stops with
+"timestep too small", again with 2 ns and then 1 ns. Every case ran through at
+every crossing, at 5 or 2 ns. signoff voids a run whose log holds an ngspice
+error, so it printed the rows at fast_hot_low alone, where no case needed the
+retry. The other three columns are the figures that the testbench printed,
+read from its log (``spec/fsource_block/CROSSING/run.log``).
 
 .. list-table::
    :header-rows: 1
@@ -340,45 +344,45 @@ npn13G2 of vdd_monitor, so those columns print no worst-case figure.
      - rc_low_ss
    * - switch_rise: strobe to 15 mA (us)
      - at most 0.5
-     - 0.304
-     - stopped
-     - stopped
-     - 0.307
+     - 0.271
+     - 0.292
+     - 0.297
+     - 0.263
    * - switch_peak: peak over settled current
      - at most 1.3
      - 1.0018
-     - stopped
-     - stopped
-     - 1.0025
+     - 1.0024
+     - 1.0016
+     - 1.0026
    * - switch_overlap: pull-up and pull-down together (uA)
      - at most 100
-     - 0.0095
-     - stopped
-     - stopped
-     - 1.09
+     - 0.047
+     - 4.78
+     - 0.074
+     - 4.40
    * - switch_unselected: largest unselected link current (uA)
      - at most 1
-     - 0.751
-     - stopped
-     - stopped
-     - 0.919
+     - 0.771
+     - 0.768
+     - 0.645
+     - 0.937
    * - switch_settle: FS_EN fall to FSOURCE under 20 mV (us)
      - at most 1
-     - 0.900
-     - stopped
-     - stopped
-     - 0.715
+     - 0.901
+     - 0.718
+     - 0.904
+     - 0.717
    * - FSOURCE when FS_LOW asserts (mV)
      - 
      - 0.081
-     - stopped
-     - stopped
+     - 0.072
+     - 0.100
      - 0.059
 
 KLU, which let the program testbench run at ss, made the block testbench's
 operating point fail at tt, and with the transient operating point as well,
-so the block testbench keeps ngspice's default solver and the two stopped
-crossings stay open in the pending list.
+so the block testbench keeps ngspice's default solver, and the three voided
+columns stay open in the pending list.
 
 
 Changes made at the crossings
@@ -443,12 +447,12 @@ change (``signoff sim tb/blocks.toml power_gate_block --corner C``):
 Not run
 -------
 
-- The fsource and vdd_monitor block testbenches, because both blocks are
-  being redesigned. Each joins ``tb/crossings.toml`` as one more
-  ``[[bench]]`` entry.
 - The level shifter alone. It is run inside the bit slice only.
-- The whole-macro testbenches (function, load, test read, modes), the program
-  testbench, and the power-up and brown-out testbenches.
+- The whole-macro testbenches (function, load, test read, modes), and the
+  program, power-up and brown-out testbenches. The program and power-up
+  testbenches run in sign-off at slow_hot (ss at 85 C, VDD 1.08 V, VDDH 3.0 V
+  for the program rows, 3.6 V for the power-up rows), a corner of
+  ``signoff/numelt.toml``, beside the five locked corners.
 - Mismatch at the crossings.
 - The power-gate testbench through to its end at slow_cold and at the locked
   ss corner.

@@ -110,17 +110,18 @@ SAFE_H from vdd_monitor forces every level shifter to its safe output while
 VDD is below the detector's trip, and the slices' select shifters follow a
 select again only after seeing it low, so flip-flops that come up at random
 cannot start a pulse. The figures are from the schematic, in the runs
-``signoff sim signoff/numelt.toml powerup --corner tt,ss,ff,sf,fs`` and
-``signoff sim signoff/numelt.toml brownout --corner fs,sf`` (VDDH 3.6 V in
-the power-up runs) and ``signoff sim tb/blocks.toml vdd_monitor_block
---corner tt,ss,ff,sf,fs`` for the detector alone.
+``signoff sim signoff/numelt.toml powerup --corner C`` at the five locked
+corners and at slow_hot (ss at 85 C), ``signoff sim signoff/numelt.toml
+brownout --corner fs,sf`` (VDDH 3.6 V in the power-up runs) and ``signoff sim
+tb/blocks.toml vdd_monitor_block --corner tt,ss,ff,sf,fs`` for the detector
+alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
-     - Five corners
+     - Corners run
    * - VDD at the SAFE_H release, 20 us ramp
      - 0.85 to 1.0 V
      - 0.916 to 0.981 V
@@ -138,7 +139,7 @@ the power-up runs) and ``signoff sim tb/blocks.toml vdd_monitor_block
      - 15.6 to 23.0 mV
    * - Largest unselected link current, VDD dip to 0.8 V for 2 us (fs, sf)
      - at most 1 uA
-     - 0.70 and 0.80 uA
+     - 0.72 and 0.82 uA
    * - Detector current from VDD with ARM low, -40 to 85 C
      - 
      - 0.2 to 9.6 nA
@@ -172,7 +173,7 @@ run by hand from tb/macro.toml.
    * - Largest current in an unselected link during the pulse (uA)
      - 0.66
      - ``function``, same run, VDDH 3.3 V
-   * - Highest voltage on an lv terminal that an hv device can lift (V)
+   * - Highest voltage on an lv terminal that an hv device can lift (V). This covers those nodes only, not every sg13_lv device. The row safety_lv fails at the fast corner, where edges of the power-on load take some lv terminals past 1.45 V for a fraction of a nanosecond.
      - 1.225
      - ``function``, same run
    * - Pull-up and pull-down overlap at VDDH 3.3 V (uA)
@@ -198,19 +199,94 @@ Program
 -------
 
 FSOURCE rises at a limited slope, so the peak VDDH current stays within 0.3%
-of the settled link current at every corner (sign-off testbench ``program``).
-The pull-up is an hv PMOS of 500 um by 0.5 um and the pull-down an hv NMOS of
-400 um by 0.6 um. Each gate is first stepped to the edge of conduction and then
-moved under a current limit against a 3 pF MIM Miller capacitor. Note that an
-hv gate sees up to 3.6 V at the top of the VDDH range, 0.3 V above the kit's
-3.3 V rating at 27 C.
+of the settled link current at every corner. The pull-up is an hv PMOS of 500
+um by 0.5 um and the pull-down an hv NMOS of 400 um by 0.6 um, each with a 3
+pF MIM Miller capacitor. At the strobe the pull-down gate is stepped down to
+its threshold and then discharged slowly, so that it does not kick an FSOURCE
+that no link holds. Once the pull-down is sensed off, the pull-up gate is
+pulled from VDDH under a current limit, which with the Miller capacitor sets
+the slope of FSOURCE. The pull-up gate is not stepped to its threshold first,
+because a faster pull-up gate kicks FSOURCE when the selected link is open.
+Note that an hv gate sees up to 3.6 V at the top of the VDDH range, 0.3 V
+above the kit's 3.3 V rating at 27 C.
 
-With one pulse on an intact link at VDDH 3.0 V, the largest current in an
-unselected link is 0.45 to 0.79 uA over the five corners (sign-off testbench
-``program``). A repeat pulse on a blown link moves FSOURCE about twice as fast
-and gave 1.25 to 2.3 uA in an earlier two-pulse version of that testbench, so
-that case is still above the 1 uA limit. It has moved to the modes testbench,
-which gave 1.23 uA at fs (``signoff sim tb/macro.toml modes --corner fs``).
+The strobe is FS_EN rising at the input of fsource, and program_rise is timed
+from its crossing of half of VDD, not from PGM. The logic raises FS_EN on the
+eighth rising CLK edge after a PGM edge has woken it (the sixth if it is
+already awake, counted in an Icarus run of the logic's testbench). Timed
+from PGM, the rise is therefore longer by about 0.4 us at 20 MHz, plus the
+wake.
+
+The figures below are from the schematic, testbench ``program`` (bit 3 left
+written with one pulse at VDDH 3.0 V, 32 link models, the package on VDDH),
+each column the run ``signoff sim signoff/numelt.toml program --corner C``.
+slow_hot is ss transistors and passives at 85 C and VDD 1.08 V, a corner of
+the sign-off configuration beside the five locked ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - slow_hot
+   * - FS_EN to 15 mA in the selected link (us)
+     - at most 0.5
+     - 0.317
+     - 0.331
+     - 0.292
+     - 0.300
+     - 0.397
+     - 0.471
+   * - Least link current from 15 mA until it opens (mA)
+     - at least 12
+     - 15.2
+     - 15.1
+     - 15.2
+     - 15.4
+     - 15.0
+     - 15.2
+   * - Peak VDDH current over settled link current
+     - at most 1.3
+     - 1.002
+     - 1.002
+     - 1.003
+     - 1.002
+     - 1.002
+     - 1.002
+   * - FSOURCE rising slope, 10 to 90 % (V/us)
+     -
+     - 6.08
+     - 5.33
+     - 6.98
+     - 5.87
+     - 5.41
+     - 4.92
+   * - Largest current in an unselected link (uA)
+     - at most 1
+     - 0.372
+     - 0.347
+     - 0.379
+     - 0.351
+     - 0.275
+     - 0.290
+
+The unselected-link figures hold for the link model's default opening of 200
+ns. The link-opening sweep at tt (``make opening-sweep``, the same testbench
+with the opening time changed) fails with a 20 ns opening, at 1.70 uA, and
+holds for openings of 50 ns or more (0.67 uA at 50 ns), because an opening
+link lifts FSOURCE by its current times the pull-up and package resistance. A
+repeat pulse on a blown link moves FSOURCE about 1.6 times as fast (11.2
+against 6.8 V/us at tt in the fsource block testbench, ``signoff sim
+tb/blocks.toml fsource_block --corner tt``) and gave 1.25 to 2.3 uA in an
+earlier two-pulse version of the program testbench, so that case is still
+above the 1 uA limit. It has moved to the modes testbench, which gave 1.23 uA
+at fs before the fsource repairs (``signoff sim tb/macro.toml modes --corner
+fs``).
 
 Read
 ----

@@ -266,3 +266,15 @@ cell models.
      - FS_LOW follows the pull-down gate sensed at VDDH and a settle.
      - modes_fsource_load at fs and sf, not yet run through with the fix (see R20).
      - partly
+   * - R21
+     - Rise 0.536 us at ss, 85 C, VDDH 3.0 V: slow pull-down turn-off, and a rise step starved by body effect.
+     - minor
+     - Faster pull-down edge, earlier off sensing, 5 % more slope current.
+     - program rows at slow_hot.
+     - yes
+   * - R22
+     - At ff, edges of the power-on load take some lv terminals past 1.45 V for a fraction of a nanosecond. No testbench scans every lv terminal.
+     - serious
+     - Open, safety_lv pending.
+     - safety_lv over every lv terminal.
+     - no

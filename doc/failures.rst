@@ -267,3 +267,15 @@ and the change that fixed it. The bench and corner name the run that showed it.
    * - modes testbench, fs and sf, with vdd_monitor, the repaired fsource and the select shifters
      - With the default solver the run at fs stopped with "timestep too small" at 0.377 us in an npn13G2 of vdd_monitor, and at sf the operating point failed in every ngspice method, ending in NaN in the vdd_monitor core. With KLU and the transient operating point with the supplies ramped over 2 us, neither run had finished after 70 minutes, nor in a second pair of runs stopped after 108 CPU minutes each.
      - Open. The modes rows stay pending with their figures from before the repairs.
+   * - fsource, program testbench, ss transistors and passives at 85 C, VDD 1.08 V, VDDH 3.0 V (corner slow_hot)
+     - 15 mA came 0.536 us after the strobe, against 0.5 us. About 250 ns passed before FSOURCE moved: 50 ns for the pull-down gate to fall to its threshold, 75 ns for its slow tail down to the sensed-off point, and 85 ns for the pull-up gate to fall from VDDH to conduction. The rise step's NMOS switch has its source 1.15 V below VDDH there, so the body effect leaves it 1 to 6 uA at every corner, and the pull-up gate moves at the 30 uA of the slope sink alone. The hot rsil then needs about 1.4 V of FSOURCE, reached at 4.8 V/us. The locked corners pair slow transistors with -40 C only, and the slow and hot crossing of the fsource block testbench ran at VDDH 3.6 V with the low passives.
+     - The pull-down's fast turn-off device and its edge diode went from 8 to 20 um, the load of the pull-down sensor from 15 to 5 um long, so by its sizing the rise starts with the pull-down near 120 uA instead of 40 uA, and the slope reference resistor from 48 to 45.5 um, 5 % more slope current. The corner gives 0.471 us and is a corner of the sign-off configuration. In the fsource block testbench the open-link case, which stands for the repeat pulse on a blown link, went from 0.603 to 0.623 uA at tt, 0.484 to 0.498 uA at fs and 0.732 to 0.761 uA at ff, and the link-opening sweep still gives 1.70 uA at 20 ns.
+   * - fsource, stronger rise step, program testbench at slow_hot and fsource block testbench at tt and fs
+     - A PMOS step switch with its current set by an rppd resistor (30 to 80 uA), with and without a 10 ns RC soft start, and with a second sensor that ends the step near 12 uA in the pull-up, gave 0.440 to 0.469 us at slow_hot. With an open or absent selected link FSOURCE floats, and the faster pull-up gate raised the largest unselected-link current of the block testbench from 0.60 to between 0.90 and 1.90 uA at tt, and from 0.48 to between 0.67 and 1.40 uA at fs. That case stands for the repeat pulse on a blown link, which is a listed miss.
+     - Not kept. The NMOS step switch stays.
+   * - fsource, brown-out testbench, sf, faster pull-down tail
+     - With the faster edge and slope current above, a slow turn-off device of 1.5 um instead of 0.5 um gave 0.466 us at slow_hot but raised brownout_unselected from 0.80 to 1.32 uA at sf and from 0.70 to 0.91 uA at fs. After the dip SAFE_H releases with FS_EN still high while the select shifter holds the program gate off, so the pulse restarts with no selected link on a rail of four links, and the faster tail kicks FSOURCE through the pull-down's Miller capacitor. At 2.5 um the absent-link case of the block testbench went from 0.74 to 1.06 uA at tt.
+     - The slow turn-off stays at 0.5 um. Sensing the pull-down off at a higher current gives the time back without a faster gate.
+   * - fsource, program testbench, sf, pull-down fast turn-off of 24 um
+     - With 24 um instead of 20 um for the fast turn-off device and its edge diode, the run stopped with "timestep too small" at 0.3007 us, at the strobe, in an npn13G2 of vdd_monitor. The same circuit with a 1.5 um slow turn-off had run through at every corner, so the stop follows the time points and not the circuit.
+     - 20 um, which runs through at the six corners of the program testbench and gives 4 ns more at slow_hot than 24 um.

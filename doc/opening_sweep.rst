@@ -68,7 +68,8 @@ Result
 The table below is ``build/opening_sweep.txt`` from ``make opening-sweep
 OPENING_JOBS=3``, run on the schematic of this tree after the repairs of
 fsource (the pull-up clamp, the pulse latch and FS_LOW from the pull-down
-gate), vdd_monitor and the select shifter, at tt and VDDH 3.0 V, with the
+gate), vdd_monitor and the select shifter, and after the faster pull-down
+turn-off of the slow and hot program corner, at tt and VDDH 3.0 V, with the
 program testbench's gear integration and KLU. All six runs ran through.
 
 .. list-table::
@@ -83,53 +84,53 @@ program testbench's gear integration and KLU. All six runs ran through.
      - t_15ma_us
      - hold_min_ma
    * - 20 ns
-     - 1.00222
-     - 1.701
-     - 0.436
+     - 1.00231
+     - 1.702
+     - 0.439
      - 2.980
-     - 46.8
-     - 0.3619
-     - 15.12
+     - 47.0
+     - 0.3171
+     - 15.22
    * - 50 ns
-     - 1.00225
-     - 0.668
+     - 1.00223
+     - 0.666
      - 0.437
      - 2.979
      - 18.4
-     - 0.3619
-     - 15.12
+     - 0.3171
+     - 15.22
    * - 100 ns
-     - 1.00222
-     - 0.372
+     - 1.00224
+     - 0.373
      - 0.436
      - 2.978
      - 8.99
-     - 0.3619
-     - 15.12
+     - 0.3171
+     - 15.22
    * - 200 ns
-     - 1.00223
-     - 0.374
-     - 0.435
+     - 1.00225
+     - 0.372
+     - 0.436
      - 2.979
      - 4.41
-     - 0.3619
-     - 15.12
+     - 0.3171
+     - 15.22
    * - 500 ns
-     - 1.00223
-     - 0.376
-     - 0.437
+     - 1.00225
+     - 0.374
+     - 0.438
      - 2.979
      - 1.75
-     - 0.3619
-     - 15.12
+     - 0.3171
+     - 15.22
    * - 1 us
-     - 1.00223
-     - 0.379
+     - 1.00225
+     - 0.376
      - 0.438
      - 2.979
      - 0.869
-     - 0.3619
-     - 15.12
+     - 0.3171
+     - 15.22
 
 The opening lifts FSOURCE by about 0.44 V, to 2.98 V, whatever its length,
 so the FSOURCE slope during the opening and the current that the unselected

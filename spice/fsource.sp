@@ -36,7 +36,7 @@ xfallbn fall_b fall VSS VSS sg13_hv_nmos w=0.5u l=1u
 xupsp up_on gate_up VDDH VDDH sg13_hv_pmos w=10u l=0.5u        $ 1:50 replica of the pull-up
 xupsn up_on gate_up VSS VSS sg13_hv_nmos w=0.3u l=40u          $ trips near 50 uA in the pull-up
 xdownsn down_off gate_down VSS VSS sg13_hv_nmos w=16u l=0.6u   $ 1:25 replica of the pull-down
-xdownsp down_off gate_down VDDH VDDH sg13_hv_pmos w=0.3u l=15u $ trips near 40 uA in the pull-down, fast edge
+xdownsp down_off gate_down VDDH VDDH sg13_hv_pmos w=0.3u l=5u  $ trips near 120 uA in the pull-down, which the rise step outlasts
 
 * pull-up gate drive
 xupoffs up_off_r rise VDDH VDDH sg13_hv_pmos w=2u l=0.5u
@@ -45,11 +45,11 @@ xupref up_ref_r rise_b VDDH VDDH sg13_hv_pmos w=2u l=0.5u
 xupfeed up_ref_r up_clamp VSS rppd w=0.5u l=31u                  $ feeds the clamp at 3.0 V
 xupclampp up_clamp_mid up_clamp_mid up_clamp up_clamp sg13_hv_pmos w=10u l=0.5u  $ pull-up threshold sets the slope
 xupclampn up_clamp_mid up_clamp_mid VSS VSS sg13_hv_nmos w=2u l=1u   $ cancels the mirror diode
-xuprefr up_clamp up_ref VSS rppd w=0.5u l=48u                    $ Vsg over R, free of VDDH
+xuprefr up_clamp up_ref VSS rppd w=0.5u l=45.5u                  $ Vsg over R, free of VDDH
 xupdiode up_ref up_ref VSS VSS sg13_hv_nmos w=2u l=1u
 xupclear up_ref rise_b VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 xupsink gate_up up_ref VSS VSS sg13_hv_nmos w=2u l=1u            $ constant current down to 0.3 V
-xupstep1 gate_up rise_step up_step VSS sg13_hv_nmos w=2u l=0.6u   $ narrow, a wide one kicks an open-link FSOURCE
+xupstep1 gate_up rise_step up_step VSS sg13_hv_nmos w=2u l=0.6u   $ body effect leaves it a few uA; a strong step kicks an open-link FSOURCE
 xupmirror up_step up_step VDDH VDDH sg13_hv_pmos w=10u l=0.5u   $ 1:50 mirror bounds the step
 xupstep2 up_step_r rise_step VSS VSS sg13_hv_nmos w=2u l=0.6u
 xupstepr up_step up_step_r VSS rppd w=0.5u l=38u
@@ -73,8 +73,8 @@ xdownbp down_b down_go quiet quiet sg13_hv_pmos w=1u l=0.5u
 xdownbn down_b down_go VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 
 * pull-down gate drive
-xdownfast gate_down down_b down_edge VSS sg13_hv_nmos w=8u l=0.6u   $ also discharges the lift capacitor
-xdownedge down_edge down_edge VSS VSS sg13_hv_nmos w=8u l=0.6u   $ fast only down to the threshold
+xdownfast gate_down down_b down_edge VSS sg13_hv_nmos w=20u l=0.6u  $ 25 ns to the edge at ss, 85 C, while FSOURCE is still held
+xdownedge down_edge down_edge VSS VSS sg13_hv_nmos w=20u l=0.6u  $ fast only down to the threshold
 xdownoff gate_down down_b VSS VSS sg13_hv_nmos w=0.5u l=1u          $ slow below it, the Miller cap kicks FSOURCE
 xdownons down_on_r down_b VDDH VDDH sg13_hv_pmos w=2u l=0.5u
 xdownonr down_on_r gate_down VSS rppd w=0.5u l=200u               $ slows the last volt, where the fuse nodes are largest

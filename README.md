@@ -30,17 +30,24 @@ bits once, latches them on DOUT and switches its read path and logic off.
 ## Results
 
 Figures come from the schematic (no block is drawn yet). The program rows are
-from the run `signoff sim signoff/numelt.toml program --corner tt,ss,ff,sf,fs`
-of this tree, testbench `program`, which writes bit 3 with one pulse at VDDH
-3.0 V (gear integration and KLU). The full table that a sign-off run writes is
+from the runs `signoff sim signoff/numelt.toml program --corner C` of this
+tree, one for each corner, testbench `program`, which writes bit 3 with one
+pulse at VDDH 3.0 V (gear integration and KLU). slow_hot is a corner of the
+sign-off configuration beside the five locked ones: ss transistors and
+passives at 85 C and VDD 1.08 V, where the program rise is slowest.
+program_rise is timed from FS_EN crossing half of VDD at the input of fsource,
+not from PGM. The logic raises FS_EN on the eighth rising CLK edge after a PGM
+edge has woken it (the sixth if it is already awake, counted in an Icarus run
+of the logic's testbench), so a rise timed from PGM is later by that many
+cycles and the wake. The full table that a sign-off run writes is
 `build/signoff/numelt/spec/table.md`.
 
-| Row | Limit | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| program_rise | at most 0.5 us | 0.362 | 0.372 | 0.339 | 0.337 | 0.452 |
-| program_hold | at least 12 mA | 15.1 | 15.1 | 15.4 | 15.2 | 15.2 |
-| program_peak | at most 1.3 | 1.002 | 1.002 | 1.003 | 1.002 | 1.002 |
-| program_overlap | at most 100 uA | 0.0003 | 0.0000003 | 0.046 | 0.0000013 | 0.015 |
+| Row | Limit | tt | ss | ff | sf | fs | slow_hot |
+|---|---|---|---|---|---|---|---|
+| program_rise, from FS_EN rising at fsource | at most 0.5 us | 0.317 | 0.331 | 0.292 | 0.300 | 0.397 | 0.471 |
+| program_hold | at least 12 mA | 15.2 | 15.1 | 15.2 | 15.4 | 15.0 | 15.2 |
+| program_peak | at most 1.3 | 1.002 | 1.002 | 1.003 | 1.002 | 1.002 | 1.002 |
+| program_overlap | at most 100 uA | 0.0029 | 0.0000028 | 0.083 | 0.000010 | 0.030 | 0.018 |
 
 The whole-macro rows have figures at tt only, all from runs before
 vdd_monitor, the fsource repairs and the select shifters were in the macro.
@@ -60,7 +67,7 @@ with `signoff sim tb/macro.toml load --corner tt` and
 | function_typical, function | 0 errors | 0 | function |
 | safety_fsource | at most 20 mV | 9.56 | function |
 | safety_unselected | at most 1 uA | 0.658 | function |
-| safety_lv | at most 1.45 V | 1.225 | function |
+| safety_lv | at most 1.45 V | 1.225 over the nodes that an hv device can lift, not every lv terminal; the row fails at the fast corner, where edges of the power-on load take some lv terminals past 1.45 V for a fraction of a nanosecond | function |
 | wake_program (own) | at most 100 mV | 0.139 | function |
 | wake_read (own) | at most 100 mV | 0.353 | function |
 | overlap_own_vddh (own) | at most 100 uA | 0.407 | function, VDDH 3.3 V |
@@ -78,22 +85,22 @@ high. The power-up testbench (`tb/powerup.sp`) raises VDDH to 3.6 V first and
 then VDD, with ramps of 0.2 and 20 us, and runs in sign-off at every corner.
 The brown-out testbench (`tb/brownout.sp`) dips VDD to 0.8 V for 2 us, once in
 a program pulse and once between two pulses, and runs at fs and sf. The rows
-are the project's own. The power-up figures below are from the run
-`signoff sim signoff/numelt.toml powerup --corner tt,ss,ff,sf,fs` and the
-brown-out figures from `signoff sim signoff/numelt.toml brownout --corner fs,sf`,
-on the schematic of this tree.
+are the project's own. The power-up figures below are from the run `signoff
+sim signoff/numelt.toml powerup --corner C` at each of the six corners and the
+brown-out figures from `signoff sim signoff/numelt.toml brownout --corner
+fs,sf`, on the schematic of this tree.
 
-| Row | Limit | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| powerup_link | at most 1 uA | 0.728 | 0.899 | 0.783 | 0.886 | 0.608 |
-| powerup_opened | 0 links | 0 | 0 | 0 | 0 | 0 |
-| powerup_fsource | at most 20 mV | 0.151 | 0.182 | 0.132 | 0.294 | 0.119 |
-| powerup_fsource_vddh | at most 20 mV | 0.0058 | 0.0052 | 0.0061 | 0.0046 | 0.0069 |
-| powerup_fsource_settle | at most 1 us | 0 | 0 | 0 | 0 | 0 |
-| powerup_vdd_good | 0.85 to 1.0 V | 0.952 | 0.981 | 0.931 | 0.977 | 0.916 |
-| powerup_safe_hold | at most 1 us | 0.044 | 0.101 | 0.029 | 0.104 | 0.037 |
-| brownout_unselected | at most 1 uA | | | | 0.796 | 0.701 |
-| brownout_overlap | at most 100 uA | | | | 0.286 | 2.65 |
+| Row | Limit | tt | ss | ff | sf | fs | slow_hot |
+|---|---|---|---|---|---|---|---|
+| powerup_link | at most 1 uA | 0.727 | 0.898 | 0.783 | 0.885 | 0.610 | 0.688 |
+| powerup_opened | 0 links | 0 | 0 | 0 | 0 | 0 | 0 |
+| powerup_fsource | at most 20 mV | 0.150 | 0.181 | 0.132 | 0.294 | 0.118 | 0.089 |
+| powerup_fsource_vddh | at most 20 mV | 0.0058 | 0.0052 | 0.0061 | 0.0046 | 0.0069 | 0.0083 |
+| powerup_fsource_settle | at most 1 us | 0 | 0 | 0 | 0 | 0 | 0 |
+| powerup_vdd_good | 0.85 to 1.0 V | 0.952 | 0.981 | 0.931 | 0.977 | 0.916 | 0.925 |
+| powerup_safe_hold | at most 1 us | 0.044 | 0.101 | 0.029 | 0.104 | 0.037 | 0.041 |
+| brownout_unselected | at most 1 uA | | | | 0.823 | 0.715 | |
+| brownout_overlap | at most 100 uA | | | | 0.384 | 6.56 | |
 
 vdd_monitor compares VDD against an npn13G2 base-emitter voltage with a PTAT
 term (a bandgap comparison of two HBT groups, 1:8, with equal rhigh units),
@@ -143,10 +150,15 @@ stopped after 108 CPU minutes each. Before the repairs it gave, at fs,
 an FSOURCE settle of 0.79 us and 1.23 uA in an unselected link (limit 1 uA).
 The modes rows stay pending.
 
-The unselected-link figure of the program runs (VDDH 3.0 V) is 0.270 to
-0.437 uA over the five corners. Every row stays open in `signoff/pending` until
-it is met at all five corners (and, for load_mismatch, in ten mismatch
-samples), so the sign-off verdict is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+With one pulse on an intact link at VDDH 3.0 V and the link model's default
+opening of 200 ns, the largest current in an unselected link in the program
+runs is 0.275 to 0.379 uA over the six corners. The figure rests on that
+opening time. In the link-opening sweep at tt (`make opening-sweep`) a 20 ns
+opening fails the 1 uA limit at 1.70 uA, and the row holds for openings of
+50 ns or more (0.67 uA at 50 ns). Every row stays open in `signoff/pending`
+until it is met at every corner of the configuration (and, for load_mismatch,
+in ten mismatch samples), so the sign-off verdict is `SIGNOFF OPEN`, not
+`SIGNOFF PASS`.
 
 The whole-macro testbenches start asleep from steady supplies, with the
 macro's state preset by `.ic`, because the operating point with VDD_SW up does
