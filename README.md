@@ -173,19 +173,21 @@ a 0.2 ns limit, at 1.92 us with 0.4 ns and at 3.12 us with 0.5 ns (the 0.2 and
 where the time points fall, not of a margin, and a change to any block can
 move it. The trace is in the Design failures document.
 
-CI runs the five program runs, the five power-up runs and the two brown-out
-runs; the function testbench is out of CI, as above. The last `.ci/run` on a
-clean clone of this tree, with the shared lock beside it and an empty HOME,
-took 9 min 16 s of wall time on eight cores and 2614 CPU seconds (44 CPU
-minutes, against the 200 CPU minutes that CI may use), with 2618 s of
-ngspice time: program 1334 s for five runs, powerup 731 s for five runs and
-brownout 553 s for two. The lock check passed, and the last line was
-`SIGNOFF OPEN`; its figures are those of the tables above. A run limited to two
-cores (`taskset -c 0,1`) at commit ba5af42, the same circuits with a
-brown-out node set since removed, took 25 min 55 s and 2919 CPU seconds. signoff notes that the brown-out
-testbench's operating point came from ngspice's transient fallback (the
-supplies ramped over 2 us, as above), so a node could be unsettled at its
-start; the dip comes 1.3 us into the run.
+CI runs six program runs and six power-up runs (the five locked corners and
+slow_hot) and the two brown-out runs; the function testbench is out of CI, as
+above. The last `.ci/run` on a clean clone of commit 69c1df0, with the shared
+lock beside it and an empty HOME, took 5 min 49 s of wall time on eight cores
+and 2031 CPU seconds (34 CPU minutes, against the 200 CPU minutes that CI may
+use), with 2034 s of ngspice wall time: program 1194 s for six runs, powerup
+519 s for six and brownout 321 s for two. The lock check passed, and the last
+line was `SIGNOFF OPEN`; its figures are those of the tables above. It was not
+repeated on two cores, because the total is far below the budget; the last
+two-core run (`taskset -c 0,1`, commit ba5af42, five program and five
+power-up runs) took 25 min 55 s and 2919 CPU seconds. signoff notes that the
+program testbench's operating point came from ngspice's transient fallback
+(the supplies ramped over 2 us, which the testbench sets because the operating
+point with KLU fails), so a node could be unsettled at its start; FS_EN rises
+0.3 us into the run.
 
 At the other corners the whole-macro testbenches are much slower. Run by hand,
 the function testbench at ss had not finished after 100 CPU minutes, and the
