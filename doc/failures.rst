@@ -269,7 +269,7 @@ and the change that fixed it. The bench and corner name the run that showed it.
      - Open. The modes rows stay pending with their figures from before the repairs.
    * - fsource, program testbench, ss transistors and passives at 85 C, VDD 1.08 V, VDDH 3.0 V (corner slow_hot)
      - 15 mA came 0.536 us after the strobe, against 0.5 us. About 250 ns passed before FSOURCE moved: 50 ns for the pull-down gate to fall to its threshold, 75 ns for its slow tail down to the sensed-off point, and 85 ns for the pull-up gate to fall from VDDH to conduction. The rise step's NMOS switch has its source 1.15 V below VDDH there, so the body effect leaves it 1 to 6 uA at every corner, and the pull-up gate moves at the 30 uA of the slope sink alone. The hot rsil then needs about 1.4 V of FSOURCE, reached at 4.8 V/us. The locked corners pair slow transistors with -40 C only, and the slow and hot crossing of the fsource block testbench ran at VDDH 3.6 V with the low passives.
-     - The pull-down's fast turn-off device and its edge diode went from 8 to 20 um, the load of the pull-down sensor from 15 to 5 um long, so by its sizing the rise starts with the pull-down near 120 uA instead of 40 uA, and the slope reference resistor from 48 to 45.5 um, 5 % more slope current. The corner gives 0.471 us and is a corner of the sign-off configuration. In the fsource block testbench the open-link case, which stands for the repeat pulse on a blown link, went from 0.603 to 0.623 uA at tt, 0.484 to 0.498 uA at fs and 0.732 to 0.761 uA at ff, and the link-opening sweep still gives 1.70 uA at 20 ns.
+     - The pull-down's fast turn-off device and its edge diode went from 8 to 20 um, the load of the pull-down sensor from 15 to 5 um long, so the rise starts earlier, with 0.2 to 0.3 uA left in the pull-down when it is sensed off (debug copies of the program testbench at tt, ff and slow_hot), and the slope reference resistor from 48 to 45.5 um, 5 % more slope current. The corner gives 0.471 us and is a corner of the sign-off configuration. In the fsource block testbench the open-link case, which stands for the repeat pulse on a blown link, went from 0.603 to 0.623 uA at tt, 0.484 to 0.498 uA at fs and 0.732 to 0.761 uA at ff, and the link-opening sweep still gives 1.70 uA at 20 ns.
    * - fsource, stronger rise step, program testbench at slow_hot and fsource block testbench at tt and fs
      - A PMOS step switch with its current set by an rppd resistor (30 to 80 uA), with and without a 10 ns RC soft start, and with a second sensor that ends the step near 12 uA in the pull-up, gave 0.440 to 0.469 us at slow_hot. With an open or absent selected link FSOURCE floats, and the faster pull-up gate raised the largest unselected-link current of the block testbench from 0.60 to between 0.90 and 1.90 uA at tt, and from 0.48 to between 0.67 and 1.40 uA at fs. That case stands for the repeat pulse on a blown link, which is a listed miss.
      - Not kept. The NMOS step switch stays.

@@ -36,7 +36,7 @@ xfallbn fall_b fall VSS VSS sg13_hv_nmos w=0.5u l=1u
 xupsp up_on gate_up VDDH VDDH sg13_hv_pmos w=10u l=0.5u        $ 1:50 replica of the pull-up
 xupsn up_on gate_up VSS VSS sg13_hv_nmos w=0.3u l=40u          $ trips near 50 uA in the pull-up
 xdownsn down_off gate_down VSS VSS sg13_hv_nmos w=16u l=0.6u   $ 1:25 replica of the pull-down
-xdownsp down_off gate_down VDDH VDDH sg13_hv_pmos w=0.3u l=5u  $ trips near 120 uA in the pull-down, which the rise step outlasts
+xdownsp down_off gate_down VDDH VDDH sg13_hv_pmos w=0.3u l=5u  $ trips with 0.2 to 0.3 uA left in the pull-down
 
 * pull-up gate drive
 xupoffs up_off_r rise VDDH VDDH sg13_hv_pmos w=2u l=0.5u
@@ -73,7 +73,7 @@ xdownbp down_b down_go quiet quiet sg13_hv_pmos w=1u l=0.5u
 xdownbn down_b down_go VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 
 * pull-down gate drive
-xdownfast gate_down down_b down_edge VSS sg13_hv_nmos w=20u l=0.6u  $ 25 ns to the edge at ss, 85 C, while FSOURCE is still held
+xdownfast gate_down down_b down_edge VSS sg13_hv_nmos w=20u l=0.6u  $ fast while the pull-down still holds FSOURCE
 xdownedge down_edge down_edge VSS VSS sg13_hv_nmos w=20u l=0.6u  $ fast only down to the threshold
 xdownoff gate_down down_b VSS VSS sg13_hv_nmos w=0.5u l=1u          $ slow below it, the Miller cap kicks FSOURCE
 xdownons down_on_r down_b VDDH VDDH sg13_hv_pmos w=2u l=0.5u
