@@ -175,17 +175,17 @@ move it. The trace is in the Design failures document.
 
 CI runs six program runs and six power-up runs (the five locked corners and
 slow_hot) and the two brown-out runs; the function testbench is out of CI, as
-above. The last `.ci/run` on a clean clone of commit 69c1df0, with the shared
-lock beside it and an empty HOME, took 5 min 49 s of wall time on eight cores
-and 2031 CPU seconds (34 CPU minutes, against the 200 CPU minutes that CI may
-use), with 2034 s of ngspice wall time: program 1194 s for six runs, powerup
-519 s for six and brownout 321 s for two. The lock check passed, and the last
+above. The last `.ci/run` on a clean clone of commit aae0017, with the shared
+lock beside it and an empty HOME, took 6 min 18 s of wall time on eight cores
+and 2117 CPU seconds (35 CPU minutes, against the 200 CPU minutes that CI may
+use), with 2121 s of ngspice wall time: program 1223 s for six runs, powerup
+541 s for six and brownout 357 s for two. The lock check passed, and the last
 line was `SIGNOFF OPEN`; its figures are those of the tables above. It was not
 repeated on two cores, because the total is far below the budget; the last
-two-core run (`taskset -c 0,1`, commit ba5af42, five program and five
-power-up runs) took 25 min 55 s and 2919 CPU seconds. signoff notes that the
-program testbench's operating point came from ngspice's transient fallback
-(the supplies ramped over 2 us, which the testbench sets because the operating
+two-core run (`taskset -c 0,1`, commit ba5af42, five program and five power-up
+runs) took 25 min 55 s and 2919 CPU seconds. signoff notes that the program
+testbench's operating point came from ngspice's transient fallback (the
+supplies ramped over 2 us, which the testbench sets because the operating
 point with KLU fails), so a node could be unsettled at its start; FS_EN rises
 0.3 us into the run.
 
